@@ -35,6 +35,8 @@ meas tran tp1f_80 when v(p1)='0.2*{vdd}' fall=2
 meas tran tp1df_20 when v(p1d)='0.8*{vdd}' fall=2
 meas tran tp1df_80 when v(p1d)='0.2*{vdd}' fall=2
 meas tran tclkcf when v(clkc)=h fall=1 from=80n
+meas tran tclkc20 when v(clkc)='0.2*{vdd}' rise=1 from=80n
+meas tran tclkc80 when v(clkc)='0.8*{vdd}' rise=1 from=80n
 * clkc must stay low through phi1 (cycle 3: clk high from 110 to 135 ns, less 0.5 ns at each end)
 meas tran clkc_max_in_phi1 max v(clkc) from=110.5n to=134.5n
 meas tran ivdd avg i(vdd) from=60n to=160n
@@ -48,6 +50,7 @@ let clkc_width_ns = (tclkcf - tclkcr)*1e9
 let clkc_fall_after_p2d_ns = (tclkcf - tp2dr)*1e9
 let fall_p1_ps = (tp1f_80 - tp1f_20)*1e12
 let fall_p1d_ps = (tp1df_80 - tp1df_20)*1e12
+let rise_clkc_ps = (tclkc80 - tclkc20)*1e12
 let p_uw = -ivdd*1e6*vdd_v
 echo "nonov12_ns = $&nonov12_ns"
 echo "nonov21_ns = $&nonov21_ns"
@@ -59,6 +62,7 @@ echo "clkc_width_ns = $&clkc_width_ns"
 echo "clkc_fall_after_p2d_ns = $&clkc_fall_after_p2d_ns"
 echo "fall_p1_ps = $&fall_p1_ps"
 echo "fall_p1d_ps = $&fall_p1d_ps"
+echo "rise_clkc_ps = $&rise_clkc_ps"
 echo "p_uw = $&p_uw"
 let clkc_phi1_v = clkc_max_in_phi1
 echo "clkc_phi1_max_v = $&clkc_phi1_v"

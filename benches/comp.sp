@@ -1,9 +1,9 @@
 comparator block bench: decision time at 1 mV and 10 uV, sign, dout and DAC selects (DR7)
 .include cir/comparator.spice
-* Seventeen 50 ns cycles. Cycle k: clkc rises at k*50n + 1n (decide), p2d rises 1.5 ns later and
-* stays high 22 ns, clkc falls at k*50n + 4.9n (the StrongARM resets in the middle of phi2, as the
-* clock generator makes it; 3.9 ns of decision time, about ss_cold's); the DAC latch holds the
-* decision until p2d falls. Cycle 0 is a warm-up (sets dout = 0)
+* Seventeen 50 ns cycles. Cycle k: clkc rises at k*50n + 1n (decide) with ss_cold's 230 ps edge
+* (20-80 %), p2d rises 2.7 ns after it and stays high 22 ns, clkc falls 0.35 ns after p2d rises
+* (the StrongARM resets early in phi2, as the clock generator makes it; 3.05 ns of decision time,
+* ss_cold's); the DAC latch holds the decision until p2d falls. Cycle 0 is a warm-up (sets dout = 0)
 * and is not measured. Each cycle's input is applied at k*50n - 15n, in the previous reset.
 * Inputs (differential vd, common mode vdd + cm) per cycle 0..16:
 *   vd: -0.1 +1m -1m +10u -10u +0.35 -0.35 +1m -1m +1m -1m +10u -10u +10u -10u -0.35 +0.1
@@ -23,11 +23,13 @@ comparator block bench: decision time at 1 mV and 10 uV, sign, dout and DAC sele
 *   loser_dip_min_v, kick_1mv_mv (largest input-difference disturbance in the decision window),
 *   p_uw (vdd x mean supply current over cycles 1-16, with the 4 x 30 fF + 20 fF loads).
 vdd vdd 0 {vdd}
-* clkc from the clock generator: full swing, 100 ps edges, through 50 ohm
-vclk clks 0 pulse(0 {vdd} 1n 100p 100p 3.8n 50n)
+* clkc from the clock generator: full swing, 380 ps ramps (230 ps from 20 to 80 %), through 50 ohm.
+* The edges sit off the 20 ps step grid: a breakpoint on it left ngspice a step below the time's
+* rounding and stopped the run.
+vclk clks 0 pulse(0 {vdd} 1.013n 380p 380p 2.67n 50n)
 rclk clks clkc 50
-* p2d: rises 1.5 ns after clkc, high ~22 ns, falls ~2.5 ns before clkc falls; 100 ps edges, 50 ohm
-vp2d p2ds 0 pulse(0 {vdd} 2.5n 100p 100p 21.9n 50n)
+* p2d: rises 2.7 ns after clkc, high about 22 ns; 100 ps edges, 50 ohm
+vp2d p2ds 0 pulse(0 {vdd} 3.863n 100p 100p 21.9n 50n)
 rp2d p2ds p2d 50
 * inputs: the summer's floating top nodes (~0.45 pF per side) reset near vdd. Modelled as ideal
 * sources through 2 kohm onto 0.45 pF: tau = 0.9 ns, so the node floats during the ~0.1-0.3 ns in
@@ -113,7 +115,7 @@ while k lt ncyc
   let ta = ts - 0.5e-9
   let tb = ts + 22e-9
   let tmid = ts + 20e-9
-  let tdec = ts + 3.5e-9
+  let tdec = ts + 2.9e-9
   let tr0 = ts + 26.5e-9
   let tr1 = ts + 48.5e-9
   let vdk = vd[k]

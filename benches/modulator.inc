@@ -1,6 +1,4 @@
-* Shared bench fixture of the modulator decks (dc, swing, power, startup): supply, references, bias
-* current, clock and reset as the architecture's bench levels give them, and the modulator itself.
-* The deck that includes it supplies the input sources vinp/vinn (from 50 ohm per side).
+* bench fixture of the modulator decks; each deck adds its input and its simulator options
 .include cir/knitpath.spice
 .include cir/bias.spice
 .include cir/clkgen.spice
@@ -9,14 +7,6 @@
 .include cir/integ2.spice
 .include cir/summer.spice
 .include cir/comparator.spice
-* Simulation options of the long transients: gear, reltol 1e-4, KLU (the kit's known trap: its MOS
-* models stop with "timestep too small", and gear with reltol 1e-4 is what helps). Looser settings
-* were measured and rejected (docs/design-notes.md): reltol 2e-3 ran 2.3x faster but Newton failed
-* at node vcm at one instant or another in most long runs, whatever else was tried (rshunt, 2 pF on
-* vcm, the default solver), all before the clkc fix of 2026-12-20 and not retried since; reltol
-* 3e-3, trtol 20/40 and the trapezoidal rule at 2e-3 put wrong
-* charge into the integrators. KLU factors the ~1000-node matrix faster than the default solver.
-.option method=gear reltol=1e-4 klu
 * supply ramps from 0 over 100 ns; the references ramp with it (same shape, their own value), so no
 * junction is forward-biased while the supply is low
 .param tr=100n

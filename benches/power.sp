@@ -4,6 +4,7 @@ knitpath power bench: total supply power with the modulator running (architectur
 * point.  The reference sources' currents are reported apart.  Input: a DC of 0.1 FS, so the loop
 * toggles as it does in use.
 .include benches/modulator.inc
+.option method=gear reltol=1e-4 klu
 vinp vips 0 pwl(0 0 {tr} 0.6125)
 rinp vips vinp 50
 vinn vins 0 pwl(0 0 {tr} 0.5875)
@@ -11,7 +12,7 @@ rinn vins vinn 50
 .save i(vdd) i(vvcm) i(vvrp) i(vvrn) i(vvci) v(vdd)
 .control
 * start-up plus 96 cycles: the window is 2.2 us .. 5.4 us
-tran 5n 5.45u
+tran 5n 5.45u uic
 meas tran ivdd avg i(vdd) from=2.2u to=5.4u
 meas tran ivcm avg i(vvcm) from=2.2u to=5.4u
 meas tran ivrp avg i(vvrp) from=2.2u to=5.4u

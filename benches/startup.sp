@@ -4,6 +4,7 @@ knitpath startup bench: cycles from the supply at 90 % until the modulator is se
 * (knitpath.post startup) counts clock periods from vdd at 90 % until both OTAs' output and input
 * common modes stay within 10 mV of vcm and vcmi, sampled at the end of each phase.
 .include benches/modulator.inc
+.option method=gear reltol=1e-4 klu
 * a mid-range DC input, 0.1 FS, from 50 ohm per side, ramping with the supply
 vinp vips 0 pwl(0 0 {tr} 0.6125)
 rinp vips vinp 50
