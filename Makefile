@@ -1,39 +1,41 @@
-# knitpath: make targets.  Simulation goes through `signoff sim` (the kit's models and corner header
-# come from signoff), one bench at one corner; CI runs `signoff run` whole (see .ci/run).
+# Simulation goes through `signoff sim`, which supplies the kit's models and the corner header;
+# CI runs `signoff run` whole (.ci/run).
 CFG    ?= signoff/knitpath.toml
 CORNER ?= tt
 PYTHON ?= python3
+SIM_MINUTES = 12
 
 .PHONY: all test build sim dc-all signoff blocks bench-% clean
 
 all: test build
 
-# the measurement code's tests (the README's test command)
 test:
 	$(PYTHON) -m pytest -q tests
 
 # nothing is compiled yet: the model and the decimator come with their issues
 build:
-	@echo "build: nothing to compile yet (no model or logic in this issue)"
+	@echo "build: nothing to compile yet"
 
-# the 544-cycle dc bench lives in benches/long.toml (signoff/knitpath.toml plus that bench): CI
-# cannot afford its 26 runs (DR8, signoff/pending)
-LONG   ?= benches/long.toml
-
-# the main job at typical: the modulator on a DC input of +0.5 FS, printing the bitstream mean
+# the main job: the modulator on a DC input of +0.5 FS at tt, printing the bitstream mean.
+# ngspice in batch mode prints nothing while it runs, and halting it to report (stop and resume)
+# made the long runs stop far more often, so the elapsed time is shown against the estimate.
 sim:
-	signoff sim $(LONG) dc --corner $(CORNER) --at dcin=0.5 --samples 0
+	@echo "make sim: one 544-cycle run of the whole modulator as transistors at tt,"
+	@echo "about $(SIM_MINUTES) minutes on this machine (12.0 minutes measured on 2026-12-21)"
+	@signoff sim $(CFG) dc --corner tt --at dcin=0.5 --samples 0 & pid=$$!; start=$$(date +%s); \
+	while kill -0 $$pid 2>/dev/null; do \
+	  sleep 60; kill -0 $$pid 2>/dev/null && \
+	  echo "make sim: $$(( ($$(date +%s) - start) / 60 )) of about $(SIM_MINUTES) minutes"; \
+	done; wait $$pid
 
-# both dc rows in full: every corner, both inputs, three mismatch samples (26 runs of 544 cycles,
-# hours on 8 cores; record the result in docs/review.md)
+# both dc rows in full: every corner, both inputs, three mismatch samples (26 runs)
 dc-all:
-	signoff sim $(LONG) dc
+	signoff sim $(CFG) dc
 
-# the sign-off, whole (minutes; run it in the background)
+# the sign-off, whole (about an hour on 8 cores; run it in the background)
 signoff:
 	signoff run $(CFG)
 
-# block benches at one corner (results recorded in docs/review.md)
 blocks: bench-clk bench-comp bench-bootsw bench-step1 bench-noise1
 
 bench-%:
