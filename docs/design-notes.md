@@ -175,3 +175,91 @@ offset of ~14 mV remains, which the loop shapes like quantization error (bit mea
 cycles for 0.5).
 Runs: probe deck runs/lead/dcqp.sp at tt before and after; `signoff sim signoff/knitpath.toml clk`
 at the four corners; 2026-12-20.
+
+## The decision and the cost of the long runs (second cut, 2026-12-21)
+
+Runs below are scratch decks of the dc bench (`runs/lead`, not committed), each a copy of the deck
+that `signoff sim signoff/knitpath.toml dc` writes, at the corner named; "N-cycle runs" count the
+cycles after the reset release. All figures are from the schematic.
+
+**The comparator decided on floating summer nodes.**
+Symptom: at tt (dcin 0.5, 40 cycles, reltol 1e-4), 9 of 40 decisions disagreed with
+sign(u + 8 x1 + 8 x2) from the held states, each at |w| between 0.238 and 0.249 V: the decisions
+fitted sign(w + u), so the feed-forward gain was about doubled. This is the "14 mV offset" of the
+note above.
+Cause: clkc rose only after p1d had fallen, so the summer's bottom plates floated through the
+decision. The StrongARM's gate charge pulled both inputs down by about 0.4 V, and the
+voltage-dependent parasitics of the floating bottom plates turned that common-mode kick into a
+differential shift proportional to u.
+Fix: clkc now rises with the clock's falling edge, one gate before p1 falls and 0.6 ns (ff_cold)
+to 1.5 ns (ss_hot) before p1d falls, so the bottom plates are driven during the decision.
+Run: the same 40 cycles at tt, reltol 1e-4 and 1e-3: no disagreement.
+Still open: the kick moves the driven bottom plates by up to 0.17 V, because their 3 kohm
+transmission gates can't hold them through a kick of about 0.1 ns. In the 544-cycle runs at the
+four corners (reltol 2e-3) up to 10 of 544 decisions disagree with sign(w), by up to 0.19 V in w
+(11 mV at the comparator, ss_cold). The dc errors are 0 there; the loop check that bounds this
+comes with the next issue.
+
+**Long runs stop with "timestep too small": Newton diverges at the comparator and the DAC selects.**
+Symptom: after the clock change, 7 of 8 544-cycle dc runs (four corners, both inputs, gear, reltol
+2e-3) stopped with "Timestep too small ... trouble with node vcm", five at the decision (25.2 to
+25.5 ns after the clock's rising edge) and two as p2d falls.
+Cause: the node in the message is only the first free node of the matrix: with the modulator
+instanced first in the deck, the same stops name xdut.xclk.ckb, xdut.cmp or xdut.xcmp.tl. Traces of
+every PSP evaluation at three stops (the kit's psp103.va compiled with openvaf and a $strobe of
+each instance's biases, in a scratch folder; such a build reproduces its own stops exactly) show
+the same thing each time. At the decision, the first Newton iterations of a 76 to 95 ps step put
+3.7 to 5.5 V across the StrongARM's cross-coupled devices; as p2d falls, the second iteration of a
+160 ps step put 7.5 kV on the DAC-select inverter's nodes. The iterates then grow to 1e14 V and NaN
+within 10 to 60 iterations. ngspice starts each shorter retry from the last iterate, and the PSP
+devices (compiled Verilog-A, with no voltage limiting and no state-based prediction) evaluate it
+as NaN again, so the step shrinks to 6e-21 s. A regenerating latch, or a chain of high-gain gates
+switching within one step, given a step many times its own time constant, is what starts it. itl4
+can't bound it: ngspice raises any transient iteration limit under 100 to 100.
+Fix, partial: the clkc driver is a minimum inverter (0.3 um / 0.6 um), so clkc rises in 100 ps
+(ff_cold) to 240 ps (ss_hot) from 20 to 80 % instead of a few tens of ps, the StrongARM's tail
+turns on gradually, and the step control follows the start of regeneration. The decided signal
+(t_hi, comparator bench at ss_cold timing and edge) comes 0.43 / 0.57 ns after clkc at 1 mV /
+10 uV at tt, 1.06 / 1.54 ns at ss_cold, 0.73 / 1.01 ns at ss_hot, inside clkc's 1.4 to 3.5 ns.
+Runs: 200-cycle runs at the four corners and both inputs, reltol 2e-3: 4 of 8 stopped before the
+change, none after; 2 fF of estimated wiring on each comparator node instead: 1 of 8. 544-cycle
+runs without mismatch at the four corners and both inputs: none of 8 stopped, dc error 0 in all.
+But `signoff sim signoff/knitpath.toml dc` (2026-12-21, 26 runs, reltol 2e-3): both tt runs
+without mismatch finished (err 0), and 9 of the 24 mismatch runs stopped, 7 at the decision, one
+as p2d falls and one at the clock edge. Why mismatch makes the stops about ten times as frequent
+is not known.
+Tried and not kept, on copies of the mismatch runs that had stopped (the trials were ended by hand
+once they had stopped): chgtol 3e-15 (860 iterations a cycle) and 1e-15 (1050), which tighten the
+step control on the comparator's small charges, still stopped, at 5.3 us in one of eight runs and
+in two of 12 runs; reltol 1e-3 (910) stopped in two of 12 runs, both at ss_cold decisions. A 10 fF capacitor across the StrongARM's outputs: no decision at 10 uV within clkc at
+ss_cold. A transmission-gate DAC latch, so that nothing switches as p2d falls: its node, still
+holding the last decision, kicked the decided signals at each clkc rise and gave the comparator
+bench sign errors at 10 uV (tt, ff_cold). A global step limit of 200 ps or 100 ps: 56 % and 115 %
+more iterations. Also the default solver, gmin 1e-10, vntol 1e-4, pivrel 1e-2, rshunt 1e9 (three
+stops in eight 200-cycle runs) and no reference decoupling.
+Also seen: halting the dc run every 68 cycles to report progress (stop, delete, resume in the
+deck's control section) left 5 of 6 tt runs stopped, against none without it, so make sim reports
+elapsed time instead.
+Still open: the stops in the mismatch runs keep the dc_mean_mismatch row unmeasured in CI
+(signoff/pending). The modulator benches without mismatch (swing, power, startup) stay at reltol
+1e-4, under which no run of the modulator has stopped.
+
+**The cost of a long run.**
+Symptom: 1080 Newton iterations a cycle at reltol 1e-3 (tt, the difference between a 1.1 us and a
+2.1 us run, so the 20 running cycles between them) with 292 MOS, so the 26 dc runs would not fit
+CI's budget.
+Cause: 93 % of the time is PSP evaluation, a cost per device and iteration whether the device
+switches or not, and the time points gather at about nine switching events a cycle. With an ideal
+clock in place of clkgen (a scratch experiment only) the analog part alone still took 880
+iterations a cycle, so the logic's devices, not its iterations, were the part to cut.
+Fix: delayed phases that rise with their phase (only their falling edge needs the delay cell),
+the comparator clock from the clock's own edges (one NOR gate and one delay cell fewer), a NOR
+output latch driven straight from the decided signals (no isolation inverters, dummy or two-stage
+buffer), and the reset ties that duplicated others in both integrators (xp to xn and the two
+virtual grounds, which both already reach vcm and vcmi): 292 to 274 MOS, six switching events a
+cycle instead of nine. 920 iterations a cycle at reltol 1e-3, 731 at 2e-3.
+Options of the dc bench: gear, reltol 2e-3, KLU. reltol 2e-3 keeps each integrator step within
+0.1 mV rms of 0.25 (u - v) at tt (0.35 mV at ss_hot), against the dc row's 10 mV. trtol 14 would
+save a further 18 % and trap 31 %, with trap's x1 steps 0.28 mV rms off; neither was taken.
+Run: the eight 544-cycle runs above took 660 to 750 s each with eight on the machine, 720 to 810
+iterations a cycle; at reltol 1e-4, 1950 iterations a cycle (tt).
