@@ -9,15 +9,14 @@ function is (1 - z^-1)^2, and the integrators carry only shaped quantization err
 integrator's swing stays small. Supply 1.08-1.32 V, -40 to 85 C; the clock, the 10 uA bias current
 and the references come from the bench.
 
-This is the first cut: every analog block at transistor level, as a schematic. Nothing is drawn yet;
-the real-number model, the sinc3 decimator and the datasheet come later (see `signoff/pending`).
+This is the first cut: every analog block at transistor level, as a schematic. Nothing is drawn yet,
+and the real-number model, the sinc3 decimator and the datasheet come later (see `signoff/pending`).
 
-**Status, plainly.** The sign-off is OPEN, not signed off. The stability, start-up, swing and power
-rows run in CI on the schematic at every corner (table below). The two DC rows (bitstream mean,
-544 cycles) do **not** run in CI: a 544-cycle transistor run takes about an hour here with the
-simulator settings that stay robust, and their 26 runs would need about 26 CPU-hours against CI's
-120 minutes (design review DR8, `docs/review.md`). Their bench runs by `make sim` and
-`make dc-all`; what was recorded is below.
+**Status.** The sign-off is OPEN, not signed off. Every transistor row runs in CI on the schematic
+at every corner, the two DC rows included, and the typical DC row is met. The mismatch DC row is not
+measured: 9 of its 24 runs stop with ngspice's "timestep too small" (design notes, "The decision
+and the cost of the long runs"), so it stands in `signoff/pending` with the figures of the runs that
+finish.
 
 ## Block diagram
 
@@ -40,31 +39,32 @@ simulator settings that stay robust, and their 26 runs would need about 26 CPU-h
 | integ1 | `cir/integ1.spice` (+ `ota`, `cmfb`) | first integrator: PMOS-input folded-cascode OTA with regulated NMOS cascodes, switched-capacitor CMFB, DAC and differential reset switches |
 | integ2 | `cir/integ2.spice` (+ `ota`, `cmfb`) | second integrator, the same OTA at half the bias current |
 | summer | `cir/summer.spice` | passive switched-capacitor summer, top nodes reset to vdd on phi2 |
-| comparator | `cir/comparator.spice` | StrongARM latch, NAND SR latch (dout), DAC selects from the StrongARM's decided outputs |
+| comparator | `cir/comparator.spice` | StrongARM latch, NOR SR latch (dout) and NOR DAC latch set by the StrongARM's decided outputs, DAC selects |
 | clkgen | `cir/clkgen.spice` | non-overlapping two-phase generator with delayed phases and the comparator clock |
 | bias | `cir/bias.spice` | NMOS mirror of the bench current to the two OTAs |
 | knitpath | `cir/knitpath.spice` | the top cell (not a signoff cell), with estimated wire loads |
 
 ## Results
 
-From the CI rehearsal of 2026-12-20 (`bash .ci/run` on a clean clone of commit "swing bench: 90-minute run limit", `signoff run signoff/knitpath.toml`, every corner; all figures **from the schematic**, nothing
-is drawn or extracted yet). Verdict: `SIGNOFF OPEN knitpath (not signed off)`: not signed off; the open rows are in
-`signoff/pending`. Rows that CI does not measure (the model, the decimator, the dc rows) read as
-missing benches there.
+From the CI run of 2026-12-21 (`bash .ci/run` on a clean clone of commit "Copy the newly locked
+integ1 limits", `signoff run signoff/knitpath.toml`, every corner; every figure is **from the
+schematic**, nothing is drawn or extracted yet). Verdict: `SIGNOFF OPEN knitpath (not signed
+off)`. The open rows are in `signoff/pending`; rows whose part is not built yet (the model, the
+decimator, its flow) read as not measured.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| bitstream mean error, 512 cycles after 32 discarded, DC input dcin of FS, typical | at most 0.02 |  | FS |  |  |  | not measured |
+| bitstream mean error, 512 cycles after 32 discarded, DC input dcin of FS, typical | at most 0.02 | 0 | FS | tt dcin=0.5 | 0 | 0 | met on the schematic |
 | bitstream mean error, every corner with fixed-seed mismatch | at most 0.03 |  | FS |  |  |  | not measured |
-| first-integrator differential output, peak over 256 cycles of a -2 dBFS 78 kHz sine | at most 0.3 | 0.21186 | V | tt | 0.18234 | 0.21186 | met on the schematic |
-| first OTA, differential loop phase margin with its integrator load | at least 55 | 81.365 | deg | ff_cold | 81.365 | 86.8 | met on the schematic |
+| first-integrator differential output, peak over 256 cycles of a -2 dBFS 78 kHz sine | at most 0.3 | 0.19202 | V | tt | 0.17416 | 0.19202 | met on the schematic |
+| first OTA, differential loop phase margin with its integrator load | at least 55 | 81.344 | deg | ff_cold | 81.344 | 86.791 | met on the schematic |
 | first OTA, DC gain with its integrator load | at least 50 | 59.867 | dB | ss_hot | 59.867 | 71.21 | met on the schematic |
-| first OTA, common-mode (switched-capacitor CMFB) loop phase margin | at least 55 | 83.16 | deg | ff_cold | 83.16 | 92.169 | met on the schematic |
-| second OTA, differential loop phase margin with its integrator load | at least 55 | 78.124 | deg | ff_cold | 78.124 | 81.064 | met on the schematic |
+| first OTA, common-mode (switched-capacitor CMFB) loop phase margin | at least 55 | 83.129 | deg | ff_cold | 83.129 | 92.203 | met on the schematic |
+| second OTA, differential loop phase margin with its integrator load | at least 55 | 78.059 | deg | ff_cold | 78.059 | 81.013 | met on the schematic |
 | second OTA, DC gain with its integrator load | at least 50 | 66.272 | dB | ss_hot | 66.272 | 73.416 | met on the schematic |
-| second OTA, common-mode (switched-capacitor CMFB) loop phase margin | at least 55 | 74.442 | deg | ff_cold | 74.442 | 75.764 | met on the schematic |
-| clock cycles from the supply reaching 90% until the modulator is settled, within the 32 discarded cycles | at most 32 | 21.266 | cycles | ss_hot | 1.2269 | 21.266 | met on the schematic |
-| total power from the supply, bias current included, modulator running | at most 1.6 | 0.62599 | mW | tt | 0.62599 | 0.62599 | met on the schematic |
+| second OTA, common-mode (switched-capacitor CMFB) loop phase margin | at least 55 | 74.315 | deg | ff_cold | 74.315 | 75.67 | met on the schematic |
+| clock cycles from the supply reaching 90% until the modulator is settled, within the 32 discarded cycles | at most 32 | 20.266 | cycles | ss_hot | 1.227 | 20.266 | met on the schematic |
+| total power from the supply, bias current included, modulator running | at most 1.6 | 0.6257 | mW | tt | 0.6257 | 0.6257 | met on the schematic |
 | model SNDR at -3 dBFS, thermal part estimated from .noise | at least 70 |  | dB |  |  |  | not measured |
 | model SFDR at -3 dBFS | at least 78 |  | dBc |  |  |  | not measured |
 | model SNDR at -3 dBFS, stretch | at least 74 |  | dB |  |  |  | not measured (stretch) |
@@ -80,19 +80,18 @@ missing benches there.
 | setup slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-The swing row holds the held state (DR4); the continuous peak, the phi2 kick included, reads
-0.41 V at tt, 0.33 V ss_hot, 0.26 V ss_cold, 0.45 V ff_cold (inside OTA1's output range, not the
-row). The planted fault (`tests/faults/ota1_cascode_bias.patch`) was caught by the ota1_gain row
-(signoff's faults check passed).
+The typical DC row holds both inputs (dcin = 0.5 and -0.25, error 0 at each). Of the 24 mismatch
+runs, the 15 that finished gave an error of 0 (14 runs) and 0.0039 FS (one, tt, dcin = -0.25); the
+nine that stopped are listed in `signoff/pending`. The swing row holds the held state; the
+continuous peak, the phi2 kick included, reads 0.38 V at tt, 0.32 V ss_hot, 0.27 V ss_cold and
+0.41 V ff_cold (inside OTA1's output range, not the row). The planted fault
+(`tests/faults/ota1_cascode_bias.patch`) was caught by the ota1_gain row (signoff's faults check
+passed).
 
 ![x1 over the swing window at tt](docs/plots/swing_tt.png)
 
-Generated by `python3 -m knitpath.plots swing RUN_DIR docs/plots/swing_tt.png` from the CI
-rehearsal's swing run at tt.
-
-The dc rows outside CI (schematic, `make sim` through `benches/long.toml`, nominal, no mismatch,
-2026-12-20): dcin = 0.5: bitstream mean 0.5000 over 512 cycles, err 0 FS (limit 0.02), x1 at the end 1.06 mV; dcin = -0.25 was not run (about an hour a run), nor the 24 mismatch runs. This is a make-target run, not a CI figure; the row stays in `signoff/pending`.
-
+Generated by `python3 -m knitpath.plots swing RUN_DIR docs/plots/swing_tt.png` from that CI run's
+swing run at tt.
 
 ## Set-up
 
@@ -101,6 +100,10 @@ The project needs `signoff` (the sign-off tool installed on this machine, `signo
 
     make sim     # the main job at typical: the modulator on a DC input of +0.5 FS, printing the bitstream mean
     make test    # the measurement code's tests (pytest)
+
+`make sim` says before it starts how long it takes and prints the elapsed minutes while ngspice
+runs: 12.0 minutes at tt on this machine (2026-12-21, the machine otherwise idle). It ends with the
+bitstream mean and its error.
 
 `make signoff` runs the whole sign-off (`signoff run signoff/knitpath.toml`); `make bench-NAME
 CORNER=C` runs one block bench (clk, comp, bootsw, step1, noise1, stab1, stab2) at one corner.
@@ -111,7 +114,10 @@ only failures stand in `signoff/pending` ends SIGNOFF OPEN: it is not signed off
 
 `.ci/run` installs what it uses (a Python virtual environment from `requirements.txt`), runs
 `make test`, `make build`, then `signoff run` whole on each configuration in `signoff/`, and prints
-`signoff/pending`. CI's wall time in that rehearsal: 2373 s (39 min) on this 8-core machine, against the 30-minute aim and the 120-minute limit.
+`signoff/pending`. Its wall time in the run above was 4204 s (70 minutes) on this 8-core machine,
+with three other simulation jobs sharing the cores; the 544-cycle dc runs take 12 to 45 minutes
+each of it. That is inside the 120-minute limit and above the 30-minute aim. Every long run logs its
+time points, Newton iterations and CPU time (`rusage`) in its run folder.
 
 ## Files
 

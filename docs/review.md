@@ -14,5 +14,5 @@ run on 2026-12-20 (DR7 and DR8: 2026-12-21).
 | DR5 | the stability bench unloaded the OTA and saw one phase | `benches/stab1.sp`, `benches/stab2.sp`: Tian's double injection at the opp/xp tie with every load in place, DM and CM, static phi1 and phi2, minimum reported; A0 of the OTA at 1 kHz; `tests/test_stab.py`: the PM code on an RC-loaded transconductor of computed PM within 0.5 deg (analytic and a small ngspice deck) | done, rows met at every corner (README) |
 | DR6 | reset by shorting Ci starves the PMOS inputs | differential reset in `cir/integ1.spice`, `cir/integ2.spice` (xp-xn and the virtual grounds tied together and to vcm/vcmi, CMFB preset, Ci never shorted); `benches/startup.sp` from empty capacitors at every corner | startup row met at every corner in the CI rehearsal (README): 11.2 cycles tt, 21.3 ss_hot (above the 20-cycle budget, within the 32-cycle row), 3.3 ss_cold, 1.2 ff_cold |
 | DR7 | the DAC could act on the previous bit | DAC selects = p2d AND the comparator's DAC latch, which the StrongARM's decided outputs set and which is cleared from the end of phi2 until the next decision, so both selects stay inactive until this cycle's decision (`cir/comparator.spice`); `benches/comp.sp` (`make bench-comp`, clkc with ss_cold's timing and 230 ps edge) and `benches/clk.sp` (`make bench-clk`) | decided signal after clkc rises, 1 mV / 10 uV: 0.43 / 0.57 ns tt, 1.06 / 1.54 ns ss_cold, 0.73 / 1.01 ns ss_hot, 0.28 / 0.36 ns ff_cold (2026-12-21); sign, dout and select errors 0 at all four corners. Clock bench: clkc high 2.19 ns tt, 3.08 ss_cold, 3.55 ss_hot, 1.40 ff_cold, rising in 154 / 229 / 240 / 99 ps (20-80 %); non-overlap 0.73 (ff_cold) to 1.86 ns (ss_hot), p1d delay at least 0.36 ns; it rises 0.6 (ff_cold) to 1.5 ns (ss_hot) before p1d falls and stays below 1.4 mV through phi1. In the modulator (tt, 40 cycles) the decisions now follow sign(u + 8 x1 + 8 x2) from the held states; in 544-cycle runs up to 10 of 544 disagree by up to 0.19 V in w (11 mV at the comparator, ss_cold): open, for the loop check of the next issue |
-| DR8 | the simulation cost was optimistic | each long deck prints ngspice's `rusage` (time points, iterations, CPU time) in its run log; options measured and chosen in the design notes; CI wall time in the README | the dc bench runs in CI again: 274 MOS (from 292), six switching events a cycle (from nine), gear with reltol 2e-3 at 720-810 Newton iterations a cycle, 11 to 13 minutes a 544-cycle run with eight on the machine. The swing, power and startup benches stay at reltol 1e-4 (1950 iterations a cycle). **Open**: 9 of 24 mismatch dc runs stop with "timestep too small" (Newton divergence at the comparator's regeneration or the DAC-select chain, which ngspice cannot recover from with the kit's compiled PSP), so `dc_mean_mismatch` stays in `signoff/pending` |
+| DR8 | the simulation cost was optimistic | each long deck prints ngspice's `rusage` (time points, iterations, CPU time) in its run log; options measured and chosen in the design notes; CI wall time in the README | the dc bench runs in CI again: 274 MOS (from 292), six switching events a cycle (from nine), gear with reltol 2e-3 at 720-810 Newton iterations a cycle, 11 to 13 minutes a 544-cycle run with eight on the machine. The swing, power and startup benches stay at reltol 1e-4 (1950 iterations a cycle). **Open**: 9 of 24 mismatch dc runs stop with "timestep too small" (Newton divergence at the comparator's regeneration or the DAC-select chain, which ngspice cannot recover from with the kit's compiled PSP), so `dc_mean_mismatch` stays in `signoff/pending`. CI run of 2026-12-21 on a clean clone: 4204 s wall time with three other simulation jobs on the machine, the same nine runs stopping |
 | DR9 | the model-against-transistors swing compared two chaotic records | the agree bench replays the transistor run's input and bits (`knitpath.post swing` already writes `bits.txt` and `x1_held.txt` for it) | waits for the model (later issue) |
