@@ -1,30 +1,36 @@
-* bootsw: bootstrapped NMOS bottom-plate input switch (after Abo and Gray, "A 1.5-V, 10-bit,
-* 14.3-MS/s CMOS pipeline analog-to-digital converter", IEEE JSSC 1999), one per side.
-* On p1d the boost capacitor cb, charged to vdd during phi2, is put between vin and the gate g of the
-* main switch xms, so its Vgs stays near vdd whatever vin is (0.35-0.85 V): low, nearly constant Ron,
-* hence low sampling distortion.  Off (p1d low): g is pulled to vss, cb recharges to vdd.
 .subckt bootsw vin vout p1d p1db vdd vss
-* main switch: Ron <= 300 ohm at ss_cold with Vgs ~ 0.9 vdd and the body effect at vin = 0.85 V;
-* 5 um gave 279 ohm there (benches/bootsw.sp), so 6 um / 0.13 um in 2 fingers for margin
-* (Ron*Cs1 ~ 0.12 ns << the 23 ns phase)
-xms vout g vin vss sg13_lv_nmos w=6u l=0.13u ng=2
-* boost capacitor, 0.2 pF (cap_cmim 11.5 x 11.5 um): ~10x the gate node's own capacitance
-* (xms gate ~8 fF, xm3/xm4/xmt junctions), so the gate gets ~0.9 vdd of boost
+
+* main switch
+* 7 um in 2 fingers: Ron 260 ohm at ss_cold and vin = 0.85 V with the body effect (6 um gave 301)
+xms vout g vin vss sg13_lv_nmos w=7u l=0.13u ng=2
+
+* boost capacitor
+* 0.2 pF (11.5 um square), about 10x the gate node's own capacitance: ~0.9 vdd of boost
 xcb cbp cbn cap_cmim w=11.5u l=11.5u
-* phi2: bottom plate to vss (NMOS, its gate p1db) and top plate to vdd (PMOS xm2 with its gate on g,
-* which is at vss then; its n-well sits on cbp, the highest node, so no junction forward-biases
-* when cbp rises to vin + vdd).  1 um devices recharge 0.2 pF well inside phi2.
+
+* recharge on phi2
+* 1 um recharges 0.2 pF well inside phi2; xm2's n-well on cbp, the highest node
 xm1 cbn p1db vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xm2 cbp g vdd cbp sg13_lv_pmos w=1u l=0.13u ng=1
-* phi1d: top plate to the gate (PMOS xm3, its n-well on cbp, gate pulled to vss by xm5),
-* bottom plate to vin (NMOS xm4, its gate on the boosted g).  2 um: the gate node rises in ~0.2 ns.
+
+* boost on p1d
+* 2 um: the gate node rises in about 0.2 ns
 xm3 g gx cbp cbp sg13_lv_pmos w=2u l=0.13u ng=1
 xm4 cbn g vin vss sg13_lv_nmos w=2u l=0.13u ng=1
-* gx, the gate of xm3: vss during p1d (xm5), vdd otherwise (xm6)
-xm5 gx p1d vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* xm9 joins the bottom plate to vin as p1d rises, before the gate is boosted: left floating there,
+* it was pulled 0.2 V below vss as the gate charged from cb, and gx with it
+* 1 um: wider lowers the boost, because cb loses charge through xm2 until the gate rises
+xm9 cbn p1d vin vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* gate of xm3
+* On p1d gx is pulled to the bottom plate, not to vss: it follows vin, so xm3 sees about vdd
+* across its oxide instead of vin + vdd. The bottom plate sits at vss when p1d rises, which
+* starts the boost.
+xm5 gx p1d cbn vss sg13_lv_nmos w=1u l=0.13u ng=1
 xm6 gx p1d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* turn-off: g to vss through xmt (gate at vdd: it takes the drop from the boosted g, so no device
-* sees more than about vdd across it) and xm7 (gate p1db).  2 um: the sampling edge falls fast.
+
+* turn-off
+* xmt, gate at vdd, takes the drop from the boosted gate; 2 um for a fast sampling edge
 xmt g vdd gt vss sg13_lv_nmos w=2u l=0.13u ng=1
 xm7 gt p1db vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends bootsw
