@@ -5,16 +5,24 @@ CORNER ?= tt
 PYTHON ?= python3
 SIM_MINUTES = 12
 
-.PHONY: all test build sim dc-all signoff blocks bench-% clean
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all test build layout sim dc-all signoff integ1 blocks bench-% clean
 
 all: test build
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-# nothing is compiled yet: the model and the decimator come with their issues
-build:
-	@echo "build: nothing to compile yet"
+build: layout
+
+# drawn blocks, from their scripts (never committed as GDS)
+layout: build/gds/integ1.gds
+
+build/gds/integ1.gds: layout/integ1.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/integ1.py
 
 # the main job: the modulator on a DC input of +0.5 FS at tt, printing the bitstream mean.
 # ngspice in batch mode prints nothing while it runs, and halting it to report (stop and resume)
@@ -35,6 +43,10 @@ dc-all:
 # the sign-off, whole (about an hour on 8 cores; run it in the background)
 signoff:
 	signoff run $(CFG)
+
+# the drawn first integrator: DRC, LVS, extraction and stab1 on its extracted netlist
+integ1: build/gds/integ1.gds
+	signoff run signoff/integ1.toml
 
 blocks: bench-clk bench-comp bench-bootsw bench-step1 bench-noise1
 

@@ -69,14 +69,4 @@ xrnp xn rstb vcm vdd sg13_lv_pmos w=16u l=0.13u ng=2
 xrgp vgp rst vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1
 xrgq vgn rst vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* estimated wire loads, until the block is drawn
-* outputs to the Ci1 array, the CMFB and the next stages (300 um)
-cwxp xp vss 30f
-cwxn xn vss 30f
-* virtual grounds to the array and the p2 switch (100 um)
-cwgp vgp vss 10f
-cwgn vgn vss 10f
-* cs1 bottom plates to the input and DAC switches (150 um)
-cwcp csp vss 15f
-cwcn csn vss 15f
 .ends integ1
