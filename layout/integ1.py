@@ -89,9 +89,15 @@ def stub(channel, net, x, y):
 
 # capacitor array
 # 5 x 4 units inside a ring of dummies: columns 1 and 5 hold Ci1p, 2 and 4 Ci1n, column 3
-# Cs1p in rows 1 and 4 and Cs1n in rows 2 and 3, so every set shares the array's centre
+# Cs1p in rows 1 and 4 and Cs1n in rows 2 and 3, so every set shares the array's centre.
+# The ring is 6 um wide: the units see the same neighbours at 1.84 um as inside the array.
 unit = 12.86
-pitch = 15.0
+ring = 6.0
+gap = 1.84
+widths = [ring] + [unit] * 5 + [ring]
+heights = [ring] + [unit] * 4 + [ring]
+x_starts = [sum(widths[:i]) + gap * i for i in range(7)]
+y_starts = [sum(heights[:i]) + gap * i for i in range(6)]
 columns = {1: ("xp", "vgp"), 2: ("xn", "vgn"), 4: ("xn", "vgn"), 5: ("xp", "vgp")}
 middle = {1: ("tp", "csp"), 2: ("tn", "csn"), 3: ("tn", "csn"), 4: ("tp", "csp")}
 cap_units = []
@@ -106,47 +112,51 @@ for c in range(7):
         cap_units.append((c, r) + nets)
 
 
-def unit_origin(c, r):
-    return c * pitch, r * pitch
+def site(c, r):
+    return x_starts[c], y_starts[r], widths[c], heights[r]
+
+
+def centre(c, r):
+    x, y, w, h = site(c, r)
+    return x + w / 2, y + h / 2
 
 
 for c, r, top_net, bottom_net in cap_units:
-    x, y = unit_origin(c, r)
-    pcell("cmim", x, y, w="12.86u", l="12.86u")
+    x, y, w, h = site(c, r)
+    pcell("cmim", x, y, w=f"{w}u", l=f"{h}u")
 
 # bottom plates of a column joined on Metal5; the ring is one vss plate
 nets_at = {(c, r): (t, b) for c, r, t, b in cap_units}
 for (c, r), (t, b) in nets_at.items():
-    x, y = unit_origin(c, r)
+    x, y, w, h = site(c, r)
     above = nets_at.get((c, r + 1))
     if above and above[1] == b:
-        box("m5", x - 0.6, y + unit + 0.6, x + unit + 0.6, y + pitch - 0.6)
+        box("m5", x - 0.6, y + h + 0.6, x + w + 0.6, y + h + gap - 0.6)
     right = nets_at.get((c + 1, r))
     if right and right[1] == b:
-        box("m5", x + unit + 0.6, y - 0.6, x + pitch - 0.6, y + unit + 0.6)
+        box("m5", x + w + 0.6, y - 0.6, x + w + gap - 0.6, y + h + 0.6)
 
 # dummy top plates tied by TopMetal1 bridges to each other and to the vss plate below
 for (c, r), (t, b) in nets_at.items():
     if t != "vss":
         continue
-    x, y = unit_origin(c, r)
+    x, y, w, h = site(c, r)
     above = nets_at.get((c, r + 1))
     if above and above[0] == "vss":
-        box("tm1", x + unit / 2 - 1.0, y + unit - 0.2, x + unit / 2 + 1.0, y + pitch + 0.2)
-        square("tv1", x + unit / 2, y + (unit + pitch) / 2, 0.42)
+        box("tm1", x + w / 2 - 1.0, y + h / 2, x + w / 2 + 1.0, y + h + gap + heights[r + 1] / 2)
+        square("tv1", x + w / 2, y + h + gap / 2, 0.42)
     right = nets_at.get((c + 1, r))
     if right and right[0] == "vss":
-        box("tm1", x + unit - 0.2, y + unit / 2 - 1.0, x + pitch + 0.2, y + unit / 2 + 1.0)
-        square("tv1", x + (unit + pitch) / 2, y + unit / 2, 0.42)
+        box("tm1", x + w / 2, y + h / 2 - 1.0, x + w + gap + widths[c + 1] / 2, y + h / 2 + 1.0)
+        square("tv1", x + w + gap / 2, y + h / 2, 0.42)
 
 # exits: top plates on TopMetal2 straps, bottom plates on Metal4 under the column, both
 # climbing over the top dummy row to a via stack above the array
-array_top = 5 * pitch + unit + 0.6
+array_top = y_starts[5] + ring + 0.6
 exit_y = array_top + 2.2
 
 
-def top_exit(x, units, net):
-    ys = [unit_origin(c, r)[1] + unit / 2 for c, r in units]
+def top_exit(x, ys, net):
     box("tm2", x - 1.0, min(ys) - 1.0, x + 1.0, exit_y)
     for y in ys:
         square("tv2", x, y, 0.9)
@@ -155,8 +165,7 @@ def top_exit(x, units, net):
     stub("array", net, x, exit_y)
 
 
-def bottom_exit(x, units, net):
-    ys = [unit_origin(c, r)[1] + unit / 2 for c, r in units]
+def bottom_exit(x, ys, net):
     box("m4", x - 0.2, min(ys) - 0.7, x + 0.2, exit_y)
     for y in ys:
         for dy in (-0.5, 0.0, 0.5):
@@ -166,18 +175,18 @@ def bottom_exit(x, units, net):
 
 
 for c in range(1, 6):
-    cx = c * pitch + unit / 2
+    cx = centre(c, 1)[0]
     if c == 3:
         plan = [("tp", -3.0, "top"), ("tn", 3.0, "top"), ("csp", -5.4, "bottom"), ("csn", 5.4, "bottom")]
     else:
         plan = [(columns[c][0], 0.0, "top"), (columns[c][1], 5.0, "bottom")]
     for net, dx, side in plan:
-        units = [(c, r) for r in range(1, 5) if net in nets_at[(c, r)]]
-        (top_exit if side == "top" else bottom_exit)(cx + dx, units, net)
-bottom_exit(unit / 2, [(0, 5)], "vss")
+        ys = [centre(c, r)[1] for r in range(1, 5) if net in nets_at[(c, r)]]
+        (top_exit if side == "top" else bottom_exit)(cx + dx, ys, net)
+bottom_exit(centre(0, 5)[0], [centre(0, 5)[1]], "vss")
 
 # cmfb capacitors beside the array: sense Cc (0.25 pF) and refresh Cr (0.1 pF) per side
-cmfb_x = 7 * pitch + 0.6
+cmfb_x = x_starts[6] + ring + 2.2
 cmfb_caps = [("cmc", "xp", 12.86), ("cmc", "xn", 12.86), ("rtp", "rbp", 8.11), ("rtn", "rbn", 8.11)]
 cmfb_y = array_top - 0.6
 placed = []
@@ -330,42 +339,49 @@ def tap(kind, x1, x2, y, net, channel=None):
 supply_taps = []
 
 
-def row(channel, kind, parts, x0, y0, tap_net):
-    # tap along the row's foot, devices 1.2 um above it
-    supply = tap_net in ("vdd", "vss")
-    x = x0 if supply else x0 + 1.0
-    y = y0 + 1.2
+def band(channel, segments, x0, y0):
+    # segments side by side, each over its own tap: the first segment's supply tap runs to its
+    # spine on Metal1, any other tap climbs into the channel beside the segment's devices
     tops = []
-    for part in parts:
-        right, t = mos("nmos" if kind == "n" else "pmos", x, y, part, channel)
-        tops.append(t)
-        x = right + 0.8
-    x_end = x - 0.8
-    if supply:
-        tap("p" if kind == "n" else "n", x0, x_end, y0, tap_net)
-        supply_taps.append((tap_net, x0, y0 + 0.2))
-    else:
-        tap("n", x0, x_end, y0, tap_net, channel)
-    if kind == "p":
-        box("nwell", x0 - 0.6, y0 - 0.4, x_end + 0.6, max(tops) + 0.3)
-    return x_end, max(tops) + 0.5
+    for k, (kind, parts, tap_net) in enumerate(segments):
+        spine_tap = k == 0 and tap_net in ("vdd", "vss")
+        x = x0 if spine_tap else x0 + 1.0
+        for part in parts:
+            right, t = mos("nmos" if kind == "n" else "pmos", x, y0 + 1.2, part, channel)
+            tops.append(t)
+            x = right + 0.8
+        x_end = x - 0.8
+        tap_kind = "p" if kind == "n" else "n"
+        if spine_tap:
+            tap(tap_kind, x0, x_end, y0, tap_net)
+            supply_taps.append((tap_net, x0, y0 + 0.2))
+        else:
+            tap(tap_kind, x0, x_end, y0, tap_net, channel)
+        if kind == "p":
+            box("nwell", x0 - 0.6, y0 - 0.4, x_end + 0.6, max(tops) + 0.3)
+        x0 = x_end + 3.4
+    return max(tops) + 0.5
 
 
+track = 0.5
 channels = {}
 channel_order = ["array"]
 y = exit_y + 0.5
 channels["array"] = y
-y += 0.3 + 0.6 * len({n for n, _, _ in stubs["array"]}) + 1.0
+y += 0.3 + track * len({n for n, _, _ in stubs["array"]}) + 1.0
 
-for channel, kind, parts, tap_net in (("switch_n", "n", switch_n, "vss"), ("switch_p", "p", switch_p, "vdd"),
-                                      ("ota_n", "n", ota_n, "vss"), ("ota_p", "p", ota_p, "vdd")):
-    x_end, y_top = row(channel, kind, parts, 0.0, y, tap_net)
-    if channel == "ota_p":
-        pair_end, pair_top = row(channel, "p", pair, x_end + 3.4, y, "tail")
-        y_top = max(y_top, pair_top)
+# bands from the array up: switches at the array's edge, then the ota; the input pair sits in
+# its own well at the end of the pmos band, with room beside it
+bands = [
+    ("switch", [("n", switch_n, "vss"), ("p", switch_p, "vdd")]),
+    ("ota_n", [("n", ota_n, "vss")]),
+    ("ota_p", [("p", ota_p, "vdd"), ("p", pair, "tail")]),
+]
+for channel, segments in bands:
+    y_top = band(channel, segments, 0.0, y)
     channels[channel] = y_top + 0.2
     channel_order.append(channel)
-    y = y_top + 0.2 + 0.3 + 0.6 * len({n for n, _, _ in stubs[channel]}) + 1.5
+    y = y_top + 0.2 + 0.3 + track * len({n for n, _, _ in stubs[channel]}) + 1.5
 
 # channels: one Metal4 track a net, stubs up to it
 spine_nets = {}
@@ -373,7 +389,7 @@ for channel, pins in stubs.items():
     for net, _, _ in pins:
         spine_nets.setdefault(net, set()).add(channel)
 spine_nets = [n for n, chs in spine_nets.items() if len(chs) > 1 or n in ("vdd", "vss")]
-spine_x = {net: -2.0 - 0.6 * i for i, net in enumerate(sorted(spine_nets))}
+spine_x = {net: -2.0 - track * i for i, net in enumerate(sorted(spine_nets))}
 track_y = {}
 for channel in channel_order:
     pins = stubs[channel]
@@ -383,13 +399,13 @@ for channel in channel_order:
             nets.append(net)
     base = channels[channel]
     for i, net in enumerate(nets):
-        yt = base + 0.3 + 0.6 * i
+        yt = base + 0.3 + track * i
         track_y.setdefault(net, []).append(yt)
         xs = [px for n, px, _ in pins if n == net]
         if net in spine_x:
             xs.append(spine_x[net])
             via(spine_x[net], yt, "m3", "m4", across=("m4",))
-        box("m4", min(xs) - 0.15, yt - 0.15, max(xs) + 0.15, yt + 0.15)
+        box("m4", min(xs) - 0.145, yt - 0.145, max(xs) + 0.145, yt + 0.145)
         for n, px, py in pins:
             if n == net:
                 box("m3", px - 0.145, py, px + 0.145, yt + 0.15)
@@ -402,7 +418,7 @@ for net, xt, yt in supply_taps:
     track_y[net].append(yt)
 for net, x in spine_x.items():
     ys = track_y[net]
-    box("m3", x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
+    box("m3", x - 0.145, min(ys) - 0.15, x + 0.145, max(ys) + 0.15)
 
 # labels: ports on their spine or track, and the inner nets that benches probe
 ports = "csp csn vrefp vrefn vcm vcmi opp opn xp xn p1 p1b p2 p2b dacp dacpb dacn dacnb rst ib vdd vss".split()
