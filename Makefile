@@ -7,8 +7,9 @@ SIM_MINUTES = 12
 
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
 
-.PHONY: all test build layout sim dc-all signoff integ1 blocks bench-% clean
+.PHONY: all test build layout layout-png sim dc-all signoff integ1 blocks bench-% clean
 
 all: test build
 
@@ -23,6 +24,10 @@ layout: build/gds/integ1.gds
 build/gds/integ1.gds: layout/integ1.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/integ1.py
+
+# the committed picture of the layout
+layout-png: build/gds/integ1.gds
+	$(PYTHON_EXE) layout/plot.py build/gds/integ1.gds docs/plots/integ1_layout.png
 
 # the main job: the modulator on a DC input of +0.5 FS at tt, printing the bitstream mean.
 # ngspice in batch mode prints nothing while it runs, and halting it to report (stop and resume)
