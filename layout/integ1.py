@@ -368,20 +368,47 @@ channels = {}
 channel_order = ["array"]
 y = exit_y + 0.5
 channels["array"] = y
-y += 0.3 + track * len({n for n, _, _ in stubs["array"]}) + 1.0
+y += 0.3 + track * (len({n for n, _, _ in stubs["array"]}) + 2) + 1.0
 
-# bands from the array up: switches at the array's edge, then the ota; the input pair sits in
-# its own well at the end of the pmos band, with room beside it
+# bands from the array up: switches at the array's edge with the input pair beside them (short
+# virtual grounds), then the ota's nmos and pmos; the free ends right of the pair and of the pmos
+# band, next to the folding nodes below it, are kept for an input chopper
 bands = [
-    ("switch", [("n", switch_n, "vss"), ("p", switch_p, "vdd")]),
+    ("switch", [("n", switch_n, "vss"), ("p", switch_p, "vdd"), ("p", pair, "tail")]),
     ("ota_n", [("n", ota_n, "vss")]),
-    ("ota_p", [("p", ota_p, "vdd"), ("p", pair, "tail")]),
+    ("ota_p", [("p", ota_p, "vdd")]),
 ]
 for channel, segments in bands:
     y_top = band(channel, segments, 0.0, y)
     channels[channel] = y_top + 0.2
     channel_order.append(channel)
-    y = y_top + 0.2 + 0.3 + track * len({n for n, _, _ in stubs[channel]}) + 1.5
+    y = y_top + 0.2 + 0.3 + track * (len({n for n, _, _ in stubs[channel]}) + 2) + 1.5
+
+# track order: nets common to both halves first, then a vss shield, then the differential nets
+# mirrored about a common net (p halves outward to the virtual grounds, n halves back), then a
+# second shield, so each p net sees the same neighbours as its n net and no output runs beside
+# a virtual ground
+pairs = [("xp", "xn"), ("rbp", "rbn"), ("rtp", "rtn"), ("opp", "opn"), ("gcp", "gcn"),
+         ("otp", "otn"), ("fp", "fn"), ("csp", "csn"), ("tp", "tn"), ("vgp", "vgn")]
+shield = "shield"
+
+
+def ordered(nets):
+    present = [(a, b) for a, b in pairs if a in nets and b in nets]
+    paired = {net for pair in present for net in pair}
+    common = [net for net in nets if net not in paired]
+    if not present:
+        return common
+    middle = next((net for net in ("vcmi", "cmc") if net in common), shield)
+    if middle in common:
+        common.remove(middle)
+    if "vss" in common:
+        common.remove("vss")
+        common.append("vss")
+    else:
+        common.append(shield)
+    return common + [a for a, b in present] + [middle] + [b for a, b in reversed(present)] + [shield]
+
 
 # channels: one Metal4 track a net, stubs up to it
 spine_nets = {}
@@ -389,8 +416,16 @@ for channel, pins in stubs.items():
     for net, _, _ in pins:
         spine_nets.setdefault(net, set()).add(channel)
 spine_nets = [n for n, chs in spine_nets.items() if len(chs) > 1 or n in ("vdd", "vss")]
-spine_x = {net: -2.0 - track * i for i, net in enumerate(sorted(spine_nets))}
+spine_list = ["vss"] + [n for n in ordered(sorted(n for n in spine_nets if n != "vss"))]
+spine_x = {}
+shield_x = []
+for i, net in enumerate(reversed(spine_list)):
+    if net == shield:
+        shield_x.append(-2.0 - track * i)
+    else:
+        spine_x[net] = -2.0 - track * i
 track_y = {}
+vss_tracks = []
 for channel in channel_order:
     pins = stubs[channel]
     nets = []
@@ -398,18 +433,29 @@ for channel in channel_order:
         if net not in nets:
             nets.append(net)
     base = channels[channel]
-    for i, net in enumerate(nets):
+    right = max(px for _, px, _ in pins)
+    for i, net in enumerate(ordered(nets)):
         yt = base + 0.3 + track * i
+        own = [] if net == shield else [(px, py) for n, px, py in pins if n == net]
+        if net == shield:
+            xs = [spine_x["vss"], right]
+            net = "vss"
+        else:
+            xs = [px for px, _ in own]
         track_y.setdefault(net, []).append(yt)
-        xs = [px for n, px, _ in pins if n == net]
+        if net == "vss":
+            vss_tracks.append(yt)
         if net in spine_x:
             xs.append(spine_x[net])
             via(spine_x[net], yt, "m3", "m4", across=("m4",))
         box("m4", min(xs) - 0.145, yt - 0.145, max(xs) + 0.145, yt + 0.145)
-        for n, px, py in pins:
-            if n == net:
-                box("m3", px - 0.145, py, px + 0.145, yt + 0.15)
-                via(px, yt, "m3", "m4", across=("m4",))
+        for px, py in own:
+            box("m3", px - 0.145, py, px + 0.145, yt + 0.15)
+            via(px, yt, "m3", "m4", across=("m4",))
+for x in shield_x:
+    box("m3", x - 0.145, min(vss_tracks) - 0.15, x + 0.145, max(vss_tracks) + 0.15)
+    for yt in vss_tracks:
+        via(x, yt, "m3", "m4", across=("m4",))
 
 # spines, with the supply taps hung on them
 for net, xt, yt in supply_taps:
