@@ -89,8 +89,8 @@ def stub(channel, net, x, y):
 
 # capacitor array
 # 5 x 4 units inside a ring of dummies: columns 1 and 5 hold Ci1p, 2 and 4 Ci1n, column 3
-# Cs1p in rows 1 and 4 and Cs1n in rows 2 and 3, so every set shares the array's centre.
-# The ring is 6 um wide: the units see the same neighbours at 1.84 um as inside the array.
+# Cs1p in rows 1 and 4 and Cs1n in rows 2 and 3, so every set shares the array's centre;
+# the ring is 6 um wide: the units see the same neighbours at 1.84 um as inside the array
 unit = 12.86
 ring = 6.0
 gap = 1.84
@@ -214,7 +214,7 @@ for (t, b, size, y), dx in zip(placed, (8.5, 12.5, 3.5, 7.5)):
 
 # devices: one table row per PCell; a schematic device drawn in parts (interdigitated or
 # common-centroid) has one row per part, with the part's width and fingers, and netgen merges
-# the parts back. "dummy" parts have every terminal on one net.
+# the parts back; "dummy" parts have every terminal on one net
 switch_n = [
     ("xs1p", 2, 0.13, 1, "tp", "p1", "vcmi"), ("xs2p", 4, 0.13, 1, "tp", "p2", "vgp"),
     ("xs2n", 4, 0.13, 1, "tn", "p2", "vgn"), ("xs1n", 2, 0.13, 1, "tn", "p1", "vcmi"),
@@ -272,7 +272,7 @@ ota_p = [
     ("dummy", 6.5, 0.5, 1, "vdd", "vdd", "vdd"),
 ]
 
-# input pair ABBA in its own n-well on the tail; the space right of it is kept for the chopper
+# input pair ABBA in its own n-well on the tail
 pair_a = ("xota.xm1", 30, 0.5, 5, "fn", "vgn", "tail")
 pair_b = ("xota.xm2", 30, 0.5, 5, "fp", "vgp", "tail")
 pair = [("dummy", 6, 0.5, 1, "tail", "tail", "tail"), pair_a, pair_b, pair_b, pair_a,
@@ -298,7 +298,8 @@ def mos(kind, x, y, part, channel):
     centres = [(a + b) / 2 for a, b in fingers]
     x_gate = strips[2] if ng >= 2 else active_right + 0.45
     y_gate = y + wf + 0.34
-    box("poly", min(fingers[0][0], centres[0] - 0.15), y + wf + 0.15, max(fingers[-1][1], centres[-1] + 0.15), y + wf + 0.5)
+    left = min(fingers[0][0], centres[0] - 0.15)
+    box("poly", left, y + wf + 0.15, max(fingers[-1][1], centres[-1] + 0.15), y + wf + 0.5)
     for xc in centres:
         square("cont", xc, y_gate, 0.16)
     box("m1", centres[0] - 0.13, y + wf + 0.21, max(centres[-1] + 0.13, x_gate + 0.145), y + wf + 0.47)
