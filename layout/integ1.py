@@ -61,14 +61,17 @@ cut = {"m1": ("v1", 0.19), "m2": ("v2", 0.19), "m3": ("v3", 0.19), "m4": ("v4", 
 pad = {"m5": 0.62, "tm1": 2.0, "tm2": 2.0}
 
 
-def via(x, y, lower, upper, across=()):
-    # thin-metal pads are 0.29 x 0.5 (minimum area), along the stub unless named in across
+def via(x, y, lower, upper, across=(), bare=()):
+    # thin-metal pads are 0.29 x 0.5 (minimum area), along the stub unless named in across;
+    # layers in bare are a wire that already encloses the cut
     a, b = stack.index(lower), stack.index(upper)
     for i in range(a, b):
         name, size = cut[stack[i]]
         square(name, x, y, size)
     for i in range(a, b + 1):
         layer = stack[i]
+        if layer in bare:
+            continue
         if layer in pad:
             square(layer, x, y, pad[layer])
         elif layer in across:
@@ -364,6 +367,8 @@ def band(channel, segments, x0, y0):
     return max(tops) + 0.5
 
 
+# tracks and spines 0.2 um wide at a 0.5 um pitch: 0.3 um gaps keep the coupling between
+# neighbours about a third below that of minimum spacing
 track = 0.5
 channels = {}
 channel_order = ["array"]
@@ -439,24 +444,22 @@ for channel in channel_order:
         yt = base + 0.3 + track * i
         own = [] if net == shield else [(px, py) for n, px, py in pins if n == net]
         if net == shield:
-            xs = [spine_x["vss"], right]
             net = "vss"
-        else:
-            xs = [px for px, _ in own]
+        xs = [px for px, _ in own] + ([right] if net == "vss" else [])
         track_y.setdefault(net, []).append(yt)
         if net == "vss":
             vss_tracks.append(yt)
         if net in spine_x:
             xs.append(spine_x[net])
-            via(spine_x[net], yt, "m3", "m4", across=("m4",))
-        box("m4", min(xs) - 0.145, yt - 0.145, max(xs) + 0.145, yt + 0.145)
+            via(spine_x[net], yt, "m3", "m4", bare=("m4",))
+        box("m4", min(xs) - 0.145, yt - 0.1, max(xs) + 0.145, yt + 0.1)
         for px, py in own:
             box("m3", px - 0.145, py, px + 0.145, yt + 0.15)
-            via(px, yt, "m3", "m4", across=("m4",))
+            via(px, yt, "m3", "m4", bare=("m4",))
 for x in shield_x:
-    box("m3", x - 0.145, min(vss_tracks) - 0.15, x + 0.145, max(vss_tracks) + 0.15)
+    box("m3", x - 0.1, min(vss_tracks) - 0.15, x + 0.1, max(vss_tracks) + 0.15)
     for yt in vss_tracks:
-        via(x, yt, "m3", "m4", across=("m4",))
+        via(x, yt, "m3", "m4", bare=("m4",))
 
 # spines, with the supply taps hung on them
 for net, xt, yt in supply_taps:
@@ -465,7 +468,7 @@ for net, xt, yt in supply_taps:
     track_y[net].append(yt)
 for net, x in spine_x.items():
     ys = track_y[net]
-    box("m3", x - 0.145, min(ys) - 0.15, x + 0.145, max(ys) + 0.15)
+    box("m3", x - 0.1, min(ys) - 0.15, x + 0.1, max(ys) + 0.15)
 
 # labels: ports on their spine or track, and the inner nets that benches probe
 ports = "csp csn vrefp vrefn vcm vcmi opp opn xp xn p1 p1b p2 p2b dacp dacpb dacn dacnb rst ib vdd vss".split()
