@@ -180,7 +180,8 @@ def bottom_exit(x, ys, net):
 for c in range(1, 6):
     cx = centre(c, 1)[0]
     if c == 3:
-        plan = [("tp", -3.0, "top"), ("tn", 3.0, "top"), ("csp", -5.4, "bottom"), ("csn", 5.4, "bottom")]
+        plan = [("tp", -3.0, "top"), ("tn", 3.0, "top"),
+                ("csp", -5.4, "bottom"), ("csn", 5.4, "bottom")]
     else:
         plan = [(columns[c][0], 0.0, "top"), (columns[c][1], 5.0, "bottom")]
     for net, dx, side in plan:
@@ -271,7 +272,8 @@ ota_p = [
     ("xota.xmpb1", 10, 1, 1, "vbn", "ib", "vdd"), ("xota.xmalp", 10, 1, 1, "gcp", "ib", "vdd"),
     top_p, top_n, tail, ("dummy", 10, 1, 1, "vdd", "vdd", "vdd"),
     ("dummy", 6.5, 0.5, 1, "vdd", "vdd", "vdd"), pcascode_n, pcascode_p, pcascode_p, pcascode_n,
-    ("xota.xmpcd", 6.5, 0.5, 1, "vbpc", "vbpc", "pbpc"), ("xota.xmpct", 1.5, 1, 1, "pbpc", "vbpc", "vdd"),
+    ("xota.xmpcd", 6.5, 0.5, 1, "vbpc", "vbpc", "pbpc"),
+    ("xota.xmpct", 1.5, 1, 1, "pbpc", "vbpc", "vdd"),
     ("dummy", 6.5, 0.5, 1, "vdd", "vdd", "vdd"),
 ]
 
@@ -341,6 +343,7 @@ def tap(kind, x1, x2, y, net, channel=None):
 
 
 supply_taps = []
+segment_box = {}
 
 
 def band(channel, segments, x0, y0):
@@ -363,8 +366,40 @@ def band(channel, segments, x0, y0):
             tap(tap_kind, x0, x_end, y0, tap_net, channel)
         if kind == "p":
             box("nwell", x0 - 0.6, y0 - 0.4, x_end + 0.6, max(tops) + 0.3)
+        segment_box[channel, k] = (x0, y0, x_end, max(tops) + 0.5)
         x0 = x_end + 3.4
     return max(tops) + 0.5
+
+
+def guard(x1, y1, x2, y2, cuts=()):
+    # substrate ring, 0.4 um of p+ with Metal1; cuts are y ranges on its left side where a
+    # supply strip of another net crosses it on Metal1
+    sides = [(x1, y1, x2, y1 + 0.4), (x1, y2 - 0.4, x2, y2),
+             (x1, y1, x1 + 0.4, y2), (x2 - 0.4, y1, x2, y2)]
+    for a, b, c, d in sides:
+        box("activ", a, b, c, d)
+        box("psd", a - 0.1, b - 0.1, c + 0.1, d + 0.1)
+    for k, (a, b, c, d) in enumerate(sides):
+        horizontal = k < 2
+        length = (c - a) if horizontal else (d - b)
+        n = int((length - 0.46) / 0.5)
+        pieces = [(b + 0.05, d - 0.05)]
+        if k == 2:
+            pieces = []
+            low = b + 0.05
+            for lo, hi in sorted(cuts):
+                pieces.append((low, lo))
+                low = hi
+            pieces.append((low, d - 0.05))
+        for lo, hi in pieces:
+            box("m1", a + 0.05, lo, c - 0.05, hi)
+        for i in range(n + 1):
+            t = 0.23 + i * 0.5
+            xc, yc = (a + t, (b + d) / 2) if horizontal else ((a + c) / 2, b + t)
+            inside = any(lo + 0.13 <= yc <= hi - 0.13 for lo, hi in pieces)
+            if not horizontal and not (b + 0.7 <= yc <= d - 0.7 and inside):
+                continue
+            square("cont", xc, yc, 0.16)
 
 
 # tracks and spines 0.2 um wide at a 0.5 um pitch: 0.3 um gaps keep the coupling between
@@ -389,6 +424,17 @@ for channel, segments in bands:
     channels[channel] = y_top + 0.2
     channel_order.append(channel)
     y = y_top + 0.2 + 0.3 + track * (len({n for n, _, _ in stubs[channel]}) + 2) + 1.5
+
+# guard rings: one round the ota's two bands, crossed by the pmos band's vdd strip, and one
+# round the input pair's well, tied to vss through the switch channel
+x1, y1, _, _ = segment_box["ota_n", 0]
+right = max(segment_box["ota_n", 0][2], segment_box["ota_p", 0][2] + 0.6)
+_, y_foot, _, y_high = segment_box["ota_p", 0]
+guard(-1.6, y1 - 1.2, right + 1.2, y_high + 0.7, cuts=[(y_foot - 0.35, y_foot + 0.75)])
+x1, y1, x2, y_high = segment_box["switch", 2]
+guard(x1 - 1.5, y1 - 1.2, x2 + 1.5, y_high + 0.7)
+via(x1 - 1.3, y_high + 0.5, "m1", "m3")
+stub("switch", "vss", x1 - 1.3, y_high + 0.5)
 
 # track order: nets common to both halves first, then a vss shield, then the differential nets
 # mirrored about a common net (p halves outward to the virtual grounds, n halves back), then a
@@ -471,7 +517,8 @@ for net, x in spine_x.items():
     box("m3", x - 0.1, min(ys) - 0.15, x + 0.1, max(ys) + 0.15)
 
 # labels: ports on their spine or track, and the inner nets that benches probe
-ports = "csp csn vrefp vrefn vcm vcmi opp opn xp xn p1 p1b p2 p2b dacp dacpb dacn dacnb rst ib vdd vss".split()
+ports = ("csp csn vrefp vrefn vcm vcmi opp opn xp xn p1 p1b p2 p2b dacp dacpb dacn dacnb rst ib "
+         "vdd vss").split()
 for net in ports + ["vgp", "vgn", "cmc", "vbn"]:
     port = net in ports
     if net in spine_x:
@@ -483,4 +530,5 @@ for net in ports + ["vgp", "vgn", "cmc", "vbn"]:
 os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
 ly.write(out)
 bbox = top.dbbox()
-print(f"integ1: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um2 -> {out}")
+area = bbox.width() * bbox.height()
+print(f"integ1: {bbox.width():.2f} x {bbox.height():.2f} um, {area:.0f} um2 -> {out}")
