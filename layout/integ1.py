@@ -437,11 +437,12 @@ via(x1 - 1.3, y_high + 0.5, "m1", "m3")
 stub("switch", "vss", x1 - 1.3, y_high + 0.5)
 
 # track order: nets common to both halves first, then a vss shield, then the differential nets
-# mirrored about a common net (p halves outward to the virtual grounds, n halves back), then a
-# second shield, so each p net sees the same neighbours as its n net and no output runs beside
-# a virtual ground
-pairs = [("xp", "xn"), ("rbp", "rbn"), ("rtp", "rtn"), ("opp", "opn"), ("gcp", "gcn"),
-         ("otp", "otn"), ("fp", "fn"), ("csp", "csn"), ("tp", "tn"), ("vgp", "vgn")]
+# mirrored about a common net (p halves inward to the virtual grounds, n halves back out), then a
+# second shield, so each p net sees the same neighbours as its n net; each output runs beside
+# its own virtual ground, which only adds to Ci1 (about 2 %, and a1 only scales the state), where
+# any other neighbour would load the virtual ground and cut the feedback factor
+pairs = [("rbp", "rbn"), ("rtp", "rtn"), ("gcp", "gcn"), ("opp", "opn"), ("otp", "otn"),
+         ("fp", "fn"), ("csp", "csn"), ("tp", "tn"), ("xp", "xn"), ("vgp", "vgn")]
 shield = "shield"
 
 
