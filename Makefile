@@ -27,7 +27,7 @@ build/gds/integ1.gds: layout/integ1.py
 
 # the committed picture of the layout
 layout-png: build/gds/integ1.gds
-	$(PYTHON_EXE) layout/plot.py build/gds/integ1.gds docs/plots/integ1_layout.png
+	$(PYTHON_EXE) layout/plot.py build/gds/integ1.gds doc/plots/integ1_layout.png
 
 # the main job: the modulator on a DC input of +0.5 FS at tt, printing the bitstream mean.
 # ngspice in batch mode prints nothing while it runs, and halting it to report (stop and resume)

@@ -1,8 +1,4 @@
-knitpath power bench: total supply power with the modulator running (architecture, "power")
-* vdd times the mean supply current over 64 cycles after start-up (cycles 32 to 96 after the reset
-* release), bias current included (it is sourced from the supply); a transient, never an operating
-* point.  The reference sources' currents are reported apart.  Input: a DC of 0.1 FS, so the loop
-* toggles as it does in use.
+knitpath power bench: supply power with the modulator running
 .include benches/modulator.inc
 .option method=gear reltol=1e-4 klu
 vinp vips 0 pwl(0 0 {tr} 0.6125)

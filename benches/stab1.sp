@@ -1,25 +1,9 @@
 stab1: integ1 OTA loop gain by Tian's double injection at the opp/xp tie, static phi1 and phi2, DM and CM
-* Two copies of integ1, each frozen in one phase (phases tied to vdd/0 as constants):
-*   ph1  hold:      p1 = 1, p2 = 0; Cs1 top plates on vcmi, bottom plates on the input (a 300 ohm
-*                   bench resistor to vcm standing for the bootstrapped switch); loads on xp/xn:
-*                   integ2 sampling x1 through its switches (a real integ2, also frozen in phi1) and
-*                   the summer's 200 fF per side (a stand-in, see below).  Feedback factor ~0.85 (the OTA input capacitance).
-*   ph2  integrate: p2 = 1, dacp = 1 (dacn = 0); Cs1 between the DAC references and the virtual
-*                   grounds; integ2 frozen in phi2 (its sampling switches off, their junctions stay).
-*                   Feedback factor ~0.70.
-* Loop break at the tie: a 0 V probe source from opp (driver side, "a") to xp (load side, "b"),
-* + terminal on xp, and a current injected into opp, on each side.  Four .ac runs: DM voltage,
-* DM current, CM voltage, CM current injection; knitpath/stab.py combines them (Tian).  The CM loop
-* includes the switched-capacitor CMFB.
-* Floating nodes (virtual grounds, CMFB control) get DC through 1 GH inductors from ideal bench
-* servos that hold the DC state the switched circuit settles to: virtual grounds at vcmi with the
-* differential output at zero, cmc = vbn + (output CM - vcm), the SC CMFB's own steady state.
-* The inductors are open above a few Hz: the analysis starts at 100 Hz (servo resonance ~3 Hz).
 .include cir/bias.spice
 .include cir/integ1.spice
 .include cir/integ2.spice
 
-* ---------------- supplies and references (bench) ----------------
+* supplies and references (bench)
 vdd vdd 0 {vdd}
 vhi hi 0 {vdd}
 * each copy has its own reference sources (10 ohm each): the two copies are separate experiments,
@@ -43,7 +27,7 @@ rrp2 vrefp_s2 vrefp2 10
 vrns2 vrefn_s2 0 0.35
 rrn2 vrefn_s2 vrefn2 10
 
-* ---------------- copy ph1: integ1 in phi1 (hold) ----------------
+* copy ph1: integ1 in phi1 (hold)
 ib1a vdd ibias1 10u
 xb1 ibias1 ib11 ib21 vdd 0 bias
 * inputs: bootstrapped switch on (p1d), ~300 ohm from the input common mode
@@ -68,7 +52,7 @@ xsm1n xn1 vcm1 cap_cmim w=11.49u l=11.49u
 xsm2p x2p1 vcm1 cap_cmim w=11.49u l=11.49u
 xsm2n x2n1 vcm1 cap_cmim w=11.49u l=11.49u
 
-* ---------------- copy ph2: integ1 in phi2 (integrate) ----------------
+* copy ph2: integ1 in phi2 (integrate)
 ib1b vdd ibias2 10u
 xb2 ibias2 ib12 ib22 vdd 0 bias
 xi12 csp2 csn2 vrefp2 vrefn2 vcm2 vcmi2 opp2 opn2 xp2 xn2 0 hi hi 0 hi 0 0 hi 0 ib12 vdd 0 integ1
@@ -81,7 +65,7 @@ iinjn2 nin2 opn2 dc 0 ac 0
 * integ2 in phi2 (its x1 sampling switches off); the summer's x1 switches are open in phi2
 xi22 xp2 xn2 vcm2 vcmi2 x2p2 x2n2 x2p2 x2n2 0 hi 0 hi hi 0 hi 0 0 ib22 vdd 0 integ2
 
-* ---------------- DC servos through 1 GH (bench only) ----------------
+* dc servos through 1 gh (bench only)
 * integ1 copies
 egp11 sgp11 0 value={v(vcmi1) + 0.5*(v(xp1)-v(xn1))}
 egn11 sgn11 0 value={v(vcmi1) - 0.5*(v(xp1)-v(xn1))}

@@ -1,23 +1,8 @@
 stab2: integ2 OTA loop gain by Tian's double injection at the opp/xp tie, static phi1 and phi2, DM and CM
-* Two copies of integ2, each frozen in one phase (phases tied to vdd/0 as constants):
-*   ph1  hold:      p1 = p1d = 1; Cs2 bottom plates on x1 (here vcm: integ1's closed-loop output is
-*                   a low impedance), top plates on vcmi; load on xp/xn: the summer's 200 fF per
-*                   side (a stand-in, see below).  Feedback factor ~0.6 (Ci2 = 0.5 pF against the
-*                   OTA input capacitance): the worst case of integ2.
-*   ph2  integrate: p2 = p2d = 1; Cs2 between vcm and the virtual grounds; the summer's x2 switches
-*                   are open in phi2.
-* Loop break at the tie: a 0 V probe source from opp (driver side, "a") to xp (load side, "b"),
-* + terminal on xp, and a current injected into opp, on each side.  Four .ac runs: DM voltage,
-* DM current, CM voltage, CM current injection; knitpath/stab.py combines them (Tian).  The CM loop
-* includes the switched-capacitor CMFB.
-* Floating nodes (virtual grounds, CMFB control) get DC through 1 GH inductors from ideal bench
-* servos that hold the DC state the switched circuit settles to: virtual grounds at vcmi with the
-* differential output at zero, cmc = vbn + (output CM - vcm), the SC CMFB's own steady state.
-* The inductors are open above a few Hz: the analysis starts at 100 Hz (servo resonance ~3 Hz).
 .include cir/bias.spice
 .include cir/integ2.spice
 
-* ---------------- supplies and references (bench) ----------------
+* supplies and references (bench)
 vdd vdd 0 {vdd}
 vhi hi 0 {vdd}
 * each copy has its own reference sources (10 ohm each): the two copies are separate experiments
@@ -31,7 +16,7 @@ rcm2 vcm_s2 vcm2 10
 vcmis2 vcmi_s2 0 0.25
 rcmi2 vcmi_s2 vcmi2 10
 
-* ---------------- copy ph1: integ2 in phi1 (hold) ----------------
+* copy ph1: integ2 in phi1 (hold)
 ib1a vdd ibias1 10u
 xb1 ibias1 ib11 ib21 vdd 0 bias
 *      xip xin vcm vcmi opp  opn  xp  xn  p1 p1b p1d p1db p2 p2b p2d p2db rst ib
@@ -49,7 +34,7 @@ iinjn1 nin1 opn1 dc 0 ac 0
 xsm2p xp1 vcm1 cap_cmim w=11.49u l=11.49u
 xsm2n xn1 vcm1 cap_cmim w=11.49u l=11.49u
 
-* ---------------- copy ph2: integ2 in phi2 (integrate) ----------------
+* copy ph2: integ2 in phi2 (integrate)
 ib1b vdd ibias2 10u
 xb2 ibias2 ib12 ib22 vdd 0 bias
 xi12 vcm2 vcm2 vcm2 vcmi2 opp2 opn2 xp2 xn2 0 hi 0 hi hi 0 hi 0 0 ib22 vdd 0 integ2
@@ -60,7 +45,7 @@ iinjp2 nip2 opp2 dc 0 ac 0
 vmin2 0 nin2 0
 iinjn2 nin2 opn2 dc 0 ac 0
 
-* ---------------- DC servos through 1 GH (bench only) ----------------
+* dc servos through 1 gh (bench only)
 egp11 sgp11 0 value={v(vcmi1) + 0.5*(v(xp1)-v(xn1))}
 egn11 sgn11 0 value={v(vcmi1) - 0.5*(v(xp1)-v(xn1))}
 ecm11 scm11 0 value={v(xi11.vbn) + 0.5*(v(xp1)+v(xn1)) - v(vcm1)}

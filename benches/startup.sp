@@ -1,8 +1,4 @@
 knitpath startup bench: cycles from the supply at 90 % until the modulator is settled
-* (architecture, measurement "startup"): the supply ramps from 0 with every capacitor empty (uic: no
-* operating point is solved first), the bench holds rst for 9 clocks and releases it; the post script
-* (knitpath.post startup) counts clock periods from vdd at 90 % until both OTAs' output and input
-* common modes stay within 10 mV of vcm and vcmi, sampled at the end of each phase.
 .include benches/modulator.inc
 .option method=gear reltol=1e-4 klu
 * a mid-range DC input, 0.1 FS, from 50 ohm per side, ramping with the supply

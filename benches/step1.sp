@@ -1,20 +1,4 @@
-step1: OTA1 large step (DR4): the worst DAC step, 0.9 V diff on Cs1, recovers and settles within phi2
-* integ1 with its real loads (integ2, summer placeholder) under a bench clock with real edges.
-* After three reset cycles the input and the DAC alternate so that every phi2 moves Cs1's bottom
-* plates by 0.9 V diff (u = -0.4 V with v = +1, then u = +0.4 V with v = -1), and x1 steps by
-* -0.225 V and back by +0.225 V.  Cycles 5 (down) and 6 (up) are measured, after one pair of
-* warm-up cycles:
-*   kick_*_v        largest |x1 - x1(end of phi2)| in phi2: the feed-through kick (diff)
-*   kick_side_*_v   the same on xp alone (per side)
-*   rec_rate_*_vus  per-side recovery rate from the kick: 60 % of the kick between its 80 % and
-*                   20 % points, halved (diff -> side); slewing and linear settling together
-*   settle1m_*_ns   from the DAC connection to the last time |x1 - x1(end)| exceeds 1 mV
-*   settle01_*_ns   the same for 0.1 % of the 0.225 V step (0.225 mV)
-*   step_err_*_mv   x1 change over the cycle (end of phi1 to end of phi2) less the ideal
-*                   0.25 (u - v (vrefp - vrefn)): finite gain and incomplete settling together
-* Phase times in each 50 ns cycle: p1 0.5..24.0 ns, p1d falls 24.4, p2 25.5..49.0, p2d falls 49.4;
-* the DAC (dacp or dacn, as p2d AND the decision) connects at 26.0 ns (decision after p1d falls)
-* and opens with p2d.  Phases are ideal pulses from the bench, 100 ps edges.
+step1: OTA1 large step: the worst DAC step, 0.9 V diff on Cs1, recovers and settles within phi2
 .include cir/bias.spice
 .include cir/integ1.spice
 .include cir/integ2.spice
@@ -66,7 +50,7 @@ xs4 x2n vcm cap_cmim w=11.49u l=11.49u
 save xp xn
 tran 0.1n 350n
 let x1 = v(xp) - v(xn)
-* ---- cycle 5: u = -0.4, v = +1 (x1 steps down by 0.225 V); DAC at 276.0 ns, p2 ends 299.0 ns ----
+* cycle 5: u = -0.4, v = +1 (x1 steps down by 0.225 v); dac at 276.0 ns, p2 ends 299.0 ns
 meas tran x1s_dn find x1 at=273.9n
 meas tran x1e_dn find x1 at=298.9n
 meas tran xpe_dn find v(xp) at=298.9n
@@ -82,7 +66,7 @@ let rec_rate_dn_vus = 0.5*0.6*m_kick_dn_v/(t20_dn - t80_dn)/1e6
 let settle1m_dn_ns = (ts1_dn - 276n)*1e9
 let settle01_dn_ns = (ts2_dn - 276n)*1e9
 let step_err_dn_mv = ((x1e_dn - x1s_dn) - 0.25*(-0.4 - 0.5))*1e3
-* ---- cycle 6: u = +0.4, v = -1 (x1 steps up by 0.225 V); DAC at 326.0 ns, p2 ends 349.0 ns ----
+* cycle 6: u = +0.4, v = -1 (x1 steps up by 0.225 v); dac at 326.0 ns, p2 ends 349.0 ns
 meas tran x1s_up find x1 at=323.9n
 meas tran x1e_up find x1 at=348.9n
 meas tran xpe_up find v(xp) at=348.9n

@@ -1,8 +1,8 @@
 # knitpath: design notes
 
 Each design failure met while building the circuit: symptom, cause, fix, and the run that showed it.
-Runs are `signoff sim CONFIG BENCH --corner C` from the project root unless stated; "schematic"
-throughout (nothing is drawn yet). Dates are 2026-12-20.
+Runs are `signoff sim CONFIG BENCH --corner C` from the project root unless stated. Figures are from
+the schematic unless a note says extracted; the sections without a date are from 2026-12-20.
 
 ## Comparator
 
@@ -244,6 +244,25 @@ Still open: the stops in the mismatch runs keep the dc_mean_mismatch row unmeasu
 (signoff/pending). The modulator benches without mismatch (swing, power, startup) stay at reltol
 1e-4, under which no run of the modulator has stopped.
 
+**The mismatch stops again, on the CI run of 2026-12-21.**
+Symptom: the CI run of 2026-12-21 (clean clone, 26 dc runs) stopped in the same nine mismatch runs
+as the signoff sim of the same circuit: they are deterministic. Seven stop 25.3 to 26.4 ns into a
+cycle (the decision), two at the clock's rising edge, one of them exactly on its breakpoint. The
+stopped runs show about 10 Newton iterations a time point against 4.6 to 5.2 for the finished ones,
+but the excess is the collapse itself: a copy of the ff_cold, dcin -0.25, sample 2 run took 4.3
+iterations a time point up to 1.2 us and 18,000 iterations in the last 75 ns before it stopped at
+1.275 us. There, every node is still inside the rails at the last accepted point; the step had
+grown to 48 ps after the clock-edge breakpoint as clkc rose and the StrongARM began to regenerate.
+Tried, on copies of the nine stopped runs with the same seeds (scratch, `runs/lead`):
+`cshunt=1e-16` (0.1 fF from every node to ground) let the 1.275 us copy pass, but three of the nine
+runs stopped elsewhere within their first 8 us (at the clock edge and at decisions); the
+trapezoidal rule instead of gear (28 % fewer iterations over the first 1.2 us) also stopped three
+of the nine within their first 7 us. Both were ended there. Neither changes the stop rate, which
+stays at about one stop in 1,000 to 1,500 mismatch cycles.
+Still open: the row dc_mean_mismatch stays in signoff/pending. The events are the comparator's
+regeneration and its latches switching as p2d falls; the next attempt is at the circuit, not the
+options.
+
 **The cost of a long run.**
 Symptom: 1080 Newton iterations a cycle at reltol 1e-3 (tt, the difference between a 1.1 us and a
 2.1 us run, so the 20 running cycles between them) with 292 MOS, so the 26 dc runs would not fit
@@ -263,3 +282,54 @@ Options of the dc bench: gear, reltol 2e-3, KLU. reltol 2e-3 keeps each integrat
 save a further 18 % and trap 31 %, with trap's x1 steps 0.28 mV rms off; neither was taken.
 Run: the eight 544-cycle runs above took 660 to 750 s each with eight on the machine, 720 to 810
 iterations a cycle; at reltol 1e-4, 1950 iterations a cycle (tt).
+
+## Bootstrapped switch, oxide stress (2026-12-21)
+
+**The boost PMOS saw vin + vdd across its oxide.**
+Symptom: during p1d the PMOS that joins the boost capacitor's top plate to the switch gate had its
+gate pulled to vss while its source sat at vin + vdd: |Vgs| 2.2 V at ff_cold and vin = 0.85 V.
+Cause: its gate was pulled to vss, as in the simplified form of the Abo-Gray switch ("A 1.5-V,
+10-bit, 14.3-MS/s CMOS pipeline analog-to-digital converter", IEEE JSSC, 1999).
+Fix: its gate is pulled to the capacitor's bottom plate, which follows vin. That alone left a
+transient: as p1d rises the gate charges from the floating capacitor, whose bottom plate dipped
+0.22 V below vss and took the PMOS's gate with it (1.58 V across xm5 and xm6 at ff_cold). A 1 um
+NMOS from the bottom plate to vin on p1d holds it (2 um cost more boost, because the capacitor
+loses charge through the recharge PMOS until the gate rises), and the main switch grew from 6 to
+7 um to keep Ron under 300 ohm.
+Run: `signoff sim signoff/knitpath.toml bootsw --corner C`, each corner, 2026-12-21: Ron at most
+179 ohm tt, 259 ss_cold, 273 ss_hot, 138 ff_cold; the worst |Vgs| or |Vgd| of any device exceeds
+vdd by 48 mV tt, 57 mV ss_cold, 39 mV ss_hot and 54 mV ff_cold, during the edges of p1d (against
+2.2 V static before).
+Still open: those transient excursions of 3 to 5 % above vdd.
+
+## integ1 layout (2026-12-21)
+
+Runs are `signoff run signoff/integ1.toml` and the kit's KLayout DRC deck on scratch GDS.
+
+**396 DRC errors on the first full layout.**
+Cause: lone 0.29 um via pads under the minimum metal area (M2.d, M4.d), gate poly touching the
+active edge (Gat.d, Cnt.f), tap contacts past the strip end (Cnt.c, Cnt.h).
+Fix: 0.29 x 0.5 um pads, gate bars 0.15 um above the active edge, contacts inside the strips.
+
+**TopMetal1 spacing with a dummy ring of small capacitors.**
+Cause: the cmim PCell insets the top plate by 0.48 um on small capacitors, not 0.13 um, so the
+bridges between dummies violated TM1.b. Fix: the bridges run centre to centre.
+
+**Notches and contact clashes.**
+Cause: via pads standing out of 0.2 um tracks (M4.b) and guard-ring corner contacts (Cnt.b,
+CntB.a1, M1.c1). Fix: track vias without pads, no contacts at the ring corners.
+
+**The stability bench lost its sub-blocks.**
+Symptom: stab1 gave no value ("unknown subckt ota") with the extracted integ1. Cause: the bench's
+schematic integ2 needs `ota` and `cmfb`, which the flat extracted integ1 no longer brings.
+Fix: the integ1 configuration includes them through `[spice] include`.
+
+**Extraction cut the loop crossover by about 35 %.**
+Symptom: stab1 on the early layouts crossed over at 73 to 83 MHz (tt, phi1) against 118 MHz on
+the schematic without wire loads. Cause: sidewall coupling of adjacent Metal3/Metal4 tracks at
+0.21 um, about 0.23 fF/um; removing the wiring capacitance of one net group at a time (scratch,
+tt) ranked the virtual grounds first (feedback factor 0.81 against 0.87), then xp/xn, then
+opp/opn. Fix: 0.3 um gaps, mirrored p and n track order, each output track beside its own virtual
+ground (about 42 fF, 2 % of Ci1, in parallel with it). Phase margin on the extracted netlist:
+84.4 deg tt, 85.5 ss_hot, 84.2 ss_cold, 82.2 ff_cold (`signoff run signoff/integ1.toml`,
+2026-12-21), crossover 90 to 125 MHz.

@@ -1,0 +1,65 @@
+# knitpath: testbenches
+
+Every bench is a plain ngspice deck in `benches/`, run through `signoff sim` or `signoff run`,
+which supply the models, the corner and the cells. A deck prints its figures as `name = value`; a
+`post` script (`python3 -m knitpath.post NAME` or `python3 -m knitpath.stab`) reads what the deck
+wrote to its run folder and prints the rest.
+
+## Modulator benches
+
+The modulator benches share `benches/modulator.inc`: the top cell, a supply ramp from 0 over
+100 ns with the references ramping beside it, the 10 uA bias current sourced from the supply,
+a 20 MHz clock from 50 ohm and a reset released in phi2 of the ninth clock. Every one starts
+from empty capacitors (`uic`), so no run depends on a transient operating point.
+
+| bench | input | what it measures |
+|---|---|---|
+| dc | DC of dcin FS from 50 ohm per side | bitstream mean over 512 cycles after 32 discarded, its error and the final x1 |
+| swing | -2 dBFS sine at fs/256 | held x1 peak over 256 cycles after 32, the continuous peak, the loop check |
+| loop | sine, tens of cycles | the loop check alone, at every corner |
+| power | DC of 0.1 FS | vdd times the mean supply current over cycles 32 to 96 after the reset release; the reference currents apart |
+| startup | DC of 0.1 FS | clock periods from vdd at 90 % until both OTAs' output and input common modes stay within 10 mV of vcm and vcmi, sampled at the end of each phase |
+
+## Stability benches (stab1, stab2)
+
+Two copies of the integrator are frozen, one in each phase, with the phases tied to the rails:
+
+| copy | integ1 (stab1) | integ2 (stab2) |
+|---|---|---|
+| phi1, hold | Cs1 top plates on vcmi, bottom plates on 300 ohm to vcm in place of the bootstrapped switch; loads: a real integ2 sampling x1 and 200 fF per side for the summer; feedback factor about 0.85 | Cs2 bottom plates on vcm, top plates on vcmi; 200 fF per side for the summer; feedback factor about 0.6, integ2's worst case |
+| phi2, integrate | Cs1 between the DAC references and the virtual grounds; integ2 frozen in phi2; feedback factor about 0.70 | Cs2 between vcm and the virtual grounds |
+
+The loop is broken at the opp/xp tie by a 0 V probe source (plus terminal on xp) with a current
+injected into opp on each side. Four `.ac` runs (DM voltage, DM current, CM voltage, CM current)
+give the loop gain by Tian's method (`knitpath/stab.py`); the CM loop contains the
+switched-capacitor CMFB. Nodes with no DC path (virtual grounds, CMFB control) get their DC
+through 1 GH inductors from bench servos that hold the state the switched circuit settles to:
+virtual grounds at vcmi with zero differential output, and cmc = vbn + (output CM - vcm). The
+analysis starts at 100 Hz, above the servos' resonance near 3 Hz. The summer appears as 200 fF per
+side to vcm, because its floating top node has no DC path in an AC analysis. The figures are the
+minimum over both phases of the DM and CM phase margins, and the OTA's own gain at 1 kHz.
+
+## Block benches
+
+| bench | what it measures |
+|---|---|
+| clk | non-overlap, delayed-phase delay, comparator clock width and edges, with 150 fF on each phase |
+| comp | decision time at 1 mV and 10 uV through the summer, sign, dout and DAC-select checks |
+| bootsw | Ron over 0.35 to 0.85 V with a 10 uA test current, every device's worst abs(Vgs) and abs(Vgd) |
+| step1 | OTA1 recovery from the worst DAC step |
+| noise1 | integ1's noise per sample in each phase and its in-band share |
+
+step1 runs integ1 with integ2 and 200 fF summer loads under ideal bench phases with 100 ps edges
+(p1 0.5 to 24.0 ns, p1d falling at 24.4 ns, p2 25.5 to 49.0 ns, p2d falling at 49.4 ns, the DAC
+connected from 26.0 ns). After three reset cycles the input and the DAC alternate so that every
+phi2 moves Cs1's bottom plates by 0.9 V differential (u = -0.4 V with v = +1, then +0.4 V with
+v = -1), and x1 steps by 0.225 V each way. Cycles 5 and 6 are measured:
+
+| figure | meaning |
+|---|---|
+| kick_*_v | largest abs(x1 - x1 at the end of phi2) within phi2 (differential) |
+| kick_side_*_v | the same on xp alone |
+| rec_rate_*_vus | per-side recovery rate: 60 % of the kick between its 80 % and 20 % points, halved |
+| settle1m_*_ns | from the DAC connection to the last time the error exceeds 1 mV |
+| settle01_*_ns | the same for 0.1 % of the step (0.225 mV) |
+| step_err_*_mv | x1 change over the cycle less the ideal 0.25 (u - v (vrefp - vrefn)) |
