@@ -13,7 +13,7 @@ xbsp vinp csp p1d p1db vdd vss bootsw
 xbsn vinn csn p1d p1db vdd vss bootsw
 xi1 csp csn vrefp vrefn vcm vcmi x1p x1n x1p x1n p1 p1b p2 p2b dacp dacpb dacn dacnb rst ib1 vdd vss integ1
 xi2 x1p x1n vcm vcmi x2p x2n x2p x2n p1 p1b p1d p1db p2 p2b p2d p2db rst ib2 vdd vss integ2
-xsum vinp vinn x1p x1n x2p x2n cmp cmn vcm vcmi p1 p1b p1d p1db p2 p2b vdd vss summer
+xsum vinp vinn x1p x1n x2p x2n cmp cmn vcm p1 p1b p1d p1db p2 p2b vdd vss summer
 xcmp cmp cmn clkc p2d dacp dacpb dacn dacnb dout vdd vss comparator
 * on-chip decoupling of the four reference pins, 2 pF each (cap_cmim 36.5 x 36.5 um): the
 * transmission gates of the summer, integ2, the CMFB and the DAC switch charge onto these nets at

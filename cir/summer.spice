@@ -5,8 +5,7 @@
 *       each moves by sum(Ck*(vk - vcm))/Ctot, and the comparator decides after p1d falls.
 * The top nodes reset to vdd (not to vcm) so that the NMOS-input StrongARM decides with its inputs
 * near vdd at every corner, including vdd = 1.08 V at -40 C.
-* vcmi is not used here: the port stays for the architecture's port order.
-.subckt summer vinp vinn x1p x1n x2p x2n cmp cmn vcm vcmi p1 p1b p1d p1db p2 p2b vdd vss
+.subckt summer vinp vinn x1p x1n x2p x2n cmp cmn vcm p1 p1b p1d p1db p2 p2b vdd vss
 * capacitors: Cff = 25 fF (4.1 x 4.1 um), C1 = C2 = 200 fF (11.5 x 11.5 um); the sum ~0.43 pF per
 * side keeps the comparator kickback small and the load on each integrator at 0.2 pF
 xcffp cmp bffp cap_cmim w=4.1u l=4.1u

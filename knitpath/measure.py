@@ -16,6 +16,11 @@ p2 has not fallen by the end of the record is incomplete and dropped.
 
 Held samples are taken HOLD_BEFORE (0.2 ns) before a falling phase edge: the state the next
 stage samples, not the phi2 feed-through kick (DR4).
+
+Loop check (every cycle, from the held states): cycle k's x1, x2 before its p1 falling edge and u
+at the same instant give w = u + (C1/Cff) x1 + (C2/Cff) x2; dout of cycle k must equal sign(w)
+wherever |w| exceeds the band, and x2 before the p2 falling edge must be x2 before the p1 falling
+edge plus a2 x1 within its band.
 """
 
 from __future__ import annotations
@@ -24,14 +29,30 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .ideal import A1, A2, VREF_V
 from .wave import WaveError, require, scale_of
 
 DISCARD = 32          # cycles discarded after reset (dc, swing)
 N_DC = 512            # cycles averaged by the dc bench (a run has DISCARD + N_DC = 544)
 N_SWING = 256         # cycles of the held swing window after DISCARD
+N_LOOP = 64           # cycles the loop bench checks
 HOLD_BEFORE = 0.2e-9  # held samples: this long before each p1 and p2 falling edge
 CM_TOL = 10e-3        # start-up: common modes within this of their targets
 VDD_SETTLED = 0.9     # start-up counts from vdd at this fraction of its final value
+
+# summer capacitors per side and the rest of each top node's load: the comparator's input gate,
+# the reset PMOS drain and 4 fF of wire (an estimate; the loop bench prints the measured gain)
+C_FF = 25e-15
+C_X1 = 200e-15
+C_X2 = 200e-15
+C_TOP = 10e-15
+
+# Loop-check bands. A decision is judged only where the comparator sees more than W_BAND_CMP; an
+# x2 step may differ from a2 x1 by X2_BAND (an integrator slip or a dead x2 path is far larger).
+W_BAND_CMP = 2e-3
+X2_BAND = 2e-3
+LOOP_FIRST = 0
+LOOP_MIN_CHECKED = 0.5  # fewer decisions outside the band than this share of cycles: no check
 
 # Start-up pairs: measured common mode -> the reference it must reach.
 CM_TARGETS = (("cm1o", "vcm"), ("cm2o", "vcm"), ("cm1i", "vcmi"), ("cm2i", "vcmi"))
@@ -259,6 +280,134 @@ def final_held(wave, cyc: Cycles, name: str, cycle: int, hold: float = HOLD_BEFO
     return float(sample(wave["time"], wave[name], cyc.p2_fall[cycle] - hold))
 
 
+# ---------------------------------------------------------------- loop check
+
+def summer_gain(cff: float = C_FF, c1: float = C_X1, c2: float = C_X2, ctop: float = C_TOP) -> float:
+    """Comparator input difference per volt of w: the top node's share of the Cff path."""
+    return cff / (cff + c1 + c2 + ctop)
+
+
+def w_band(band_cmp: float = W_BAND_CMP) -> float:
+    """The decision band in w (volts differential at the summer's inputs)."""
+    return band_cmp / summer_gain()
+
+
+@dataclass(frozen=True)
+class Loop:
+    cycle: np.ndarray     # the checked cycles
+    u: np.ndarray
+    x1: np.ndarray        # held before the p1 falling edge
+    x2: np.ndarray
+    x1_next: np.ndarray   # held before the p2 falling edge
+    x2_next: np.ndarray
+    w: np.ndarray
+    bits: np.ndarray
+    w_band: float
+    x2_band: float
+
+    @property
+    def judged(self) -> np.ndarray:
+        return np.abs(self.w) > self.w_band
+
+    @property
+    def wrong(self) -> np.ndarray:
+        """Decisions whose sign disagrees with w, inside the band or not."""
+        return np.where(self.w > 0, 1, -1) != self.bits
+
+    @property
+    def misses(self) -> int:
+        return int(np.sum(self.wrong & self.judged))
+
+    @property
+    def miss_w_max(self) -> float:
+        """Largest |w| of a wrong decision, inside the band or not (0 if none)."""
+        return float(np.max(np.abs(self.w[self.wrong]), initial=0.0))
+
+    @property
+    def x2_err(self) -> np.ndarray:
+        return (self.x2_next - self.x2) - A2 * self.x1
+
+    @property
+    def x1_err(self) -> np.ndarray:
+        return (self.x1_next - self.x1) - A1 * (self.u - self.bits * VREF_V)
+
+    @property
+    def x2_misses(self) -> int:
+        return int(np.sum(np.abs(self.x2_err) > self.x2_band))
+
+
+def loop_check(wave, cyc: Cycles, first: int = LOOP_FIRST, n: int | None = None,
+               hold: float = HOLD_BEFORE, band_cmp: float = W_BAND_CMP,
+               x2_band: float = X2_BAND) -> Loop:
+    """Check cycles first .. first+n-1 (n = None: every complete cycle) from the held states."""
+    require(wave, ["time", "u", "x1", "x2", "dout", "vdd"])
+    if n is None:
+        n = len(cyc) - first
+    if n < 1:
+        raise MeasureError(f"loop check: no cycle from {first} (the record has {len(cyc)})")
+    need_cycles(cyc, first + n, "the loop check")
+    t = wave["time"]
+    sl = slice(first, first + n)
+    ta = cyc.p1_fall[sl] - hold
+    tb = cyc.p2_fall[sl] - hold
+    u = sample(t, wave["u"], ta)
+    x1 = sample(t, wave["x1"], ta)
+    x2 = sample(t, wave["x2"], ta)
+    x1_next = sample(t, wave["x1"], tb)
+    x2_next = sample(t, wave["x2"], tb)
+    w = u + (C_X1 / C_FF) * x1 + (C_X2 / C_FF) * x2
+    chk = Loop(np.arange(first, first + n), u, x1, x2, x1_next, x2_next, w, bits(wave, cyc)[sl],
+               w_band(band_cmp), x2_band)
+    judged = int(np.sum(chk.judged))
+    if judged < LOOP_MIN_CHECKED * n:
+        raise MeasureError(
+            f"loop check: only {judged} of {n} decisions have |w| above the band "
+            f"{chk.w_band:.4g} V: too few to judge the loop")
+    return chk
+
+
+def loop_figures(chk: Loop) -> list[tuple[str, float | int]]:
+    """The figures the loop and swing benches print."""
+    return [("loop_misses", chk.misses), ("x2_misses", chk.x2_misses),
+            ("loop_checked", int(np.sum(chk.judged))),
+            ("miss_w_max_v", chk.miss_w_max),
+            ("miss_cmp_max_mv", 1e3 * summer_gain() * chk.miss_w_max),
+            ("w_band_v", chk.w_band), ("w_band_cmp_mv", 1e3 * summer_gain() * chk.w_band),
+            ("x2_err_max_mv", 1e3 * peak_abs(chk.x2_err)), ("x2_band_mv", 1e3 * chk.x2_band),
+            ("x1_err_max_mv", 1e3 * peak_abs(chk.x1_err))]
+
+
+@dataclass(frozen=True)
+class Decision:
+    gain: float           # least-squares comparator input difference per volt of w
+    vc: np.ndarray        # comparator input difference as clkc starts to rise
+    cmp_misses: int       # dout against sign(vc), |vc| above the band: the comparator's own
+    summer_misses: int    # sign(vc) against sign(w), |w| above the band: the summer's
+
+
+def decision_check(wave, cyc: Cycles, chk: Loop, band_cmp: float = W_BAND_CMP,
+                   at_frac: float = 0.1) -> Decision:
+    """Split the loop check at the comparator input: `vc` (v(cmp) - v(cmn)) is sampled where
+    clkc first rises through `at_frac` of vdd in each checked cycle, before its kick."""
+    require(wave, ["time", "vc", "clkc", "vdd"])
+    t = wave["time"]
+    rises = crossings(t, wave["clkc"], at_frac * wave["vdd"], rising=True)
+    at = []
+    for k in chk.cycle:
+        inside = rises[(rises > cyc.p1_rise[k]) & (rises < cyc.p2_rise[k])]
+        if inside.size != 1:
+            raise MeasureError(f"cycle {k}: {inside.size} clkc rising edges in phi1 (expected one)")
+        at.append(inside[0])
+    vc = sample(t, wave["vc"], at)
+    ww = float(np.dot(chk.w, chk.w))
+    if ww <= 0:
+        raise MeasureError("decision check: w is zero in every cycle")
+    gain = float(np.dot(vc, chk.w)) / ww
+    cmp_bad = (np.where(vc > 0, 1, -1) != chk.bits) & (np.abs(vc) > band_cmp)
+    sum_bad = (np.sign(vc) != np.sign(chk.w)) & chk.judged
+    return Decision(gain, vc, int(np.sum(cmp_bad)), int(np.sum(sum_bad)))
+
+
 # ---------------------------------------------------------------- start-up
 
 def supply_up_time(wave, frac: float = VDD_SETTLED) -> float:
@@ -314,9 +463,10 @@ def startup(wave, tol: float = CM_TOL, hold: float = HOLD_BEFORE) -> Startup:
 
 
 __all__ = [
-    "DISCARD", "N_DC", "N_SWING", "HOLD_BEFORE", "CM_TOL", "VDD_SETTLED", "CM_TARGETS",
+    "DISCARD", "N_DC", "N_SWING", "N_LOOP", "HOLD_BEFORE", "CM_TOL", "VDD_SETTLED", "CM_TARGETS",
     "MeasureError", "WaveError", "crossings", "sample", "half_supply", "edges", "Cycles",
     "reset_release", "frame_cycles", "cycles_after_reset", "need_cycles", "bits", "bit_mean",
     "dc_error", "held_instants", "peak_abs", "Swing", "swing", "final_held", "supply_up_time",
-    "Startup", "startup",
+    "Startup", "startup", "C_FF", "C_X1", "C_X2", "C_TOP", "W_BAND_CMP", "X2_BAND", "LOOP_FIRST",
+    "summer_gain", "w_band", "Loop", "loop_check", "loop_figures", "Decision", "decision_check",
 ]

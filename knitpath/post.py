@@ -1,22 +1,26 @@
 """The long benches' post script: `python3 -m knitpath.post KIND [--dir D]`.
 
-KIND   dc | swing | startup
+KIND   dc | swing | loop | startup
 D      the run folder holding wave.txt (ngspice wrdata, `set wr_singlescale`, `set wr_vecnames`);
        defaults to $SIGNOFF_DIR.
 
 Columns read from D/wave.txt (exact names, `time` first):
     dc       time p1 p2 rst vdd dout x1
-    swing    time p1 p2 rst vdd dout x1 x2
+    swing    time p1 p2 rst vdd dout x1 x2 u
+    loop     time p1 p2 rst vdd dout x1 x2 u vc clkc     (vc = v(cmp) - v(cmn))
     startup  time p1 p2 vdd cm1o cm1i cm2o cm2i vcm vcmi
 
 Figures printed (`name = value`, one a line):
     dc       mean  err  bits  x1_final_v      (dcin from $SIGNOFF_DCIN, full-scale units)
-    swing    x1_peak_v  x1_cont_peak_v  x2_peak_v  cycles
+    swing    x1_peak_v  x1_cont_peak_v  x2_peak_v  cycles, then the loop check's figures
+    loop     the loop check's figures, cycles, summer_gain  summer_gain_est  cmp_misses
+             summer_misses
     startup  cycles
 
 Files written into D:
     bits.txt      dc, swing: one +1/-1 per line, line k+1 = cycle k, every complete cycle from
                   cycle 0 (the figures use cycles 32 on)
+    loop.txt      swing, loop: one checked cycle a line, `cycle u x1 x2 w bit x2_err wrong`
     x1_held.txt   swing: the held x1 samples of the swing window, one a line:
                   `cycle phase time_s x1_v` (phase 1: before the p1 falling edge, 2: before p2's)
 
@@ -38,10 +42,11 @@ from .wave import WaveError, read_wave
 
 COLUMNS = {
     "dc": ("time", "p1", "p2", "rst", "vdd", "dout", "x1"),
-    "swing": ("time", "p1", "p2", "rst", "vdd", "dout", "x1", "x2"),
+    "swing": ("time", "p1", "p2", "rst", "vdd", "dout", "x1", "x2", "u"),
+    "loop": ("time", "p1", "p2", "rst", "vdd", "dout", "x1", "x2", "u", "vc", "clkc"),
     "startup": ("time", "p1", "p2", "vdd", "cm1o", "cm1i", "cm2o", "cm2i", "vcm", "vcmi"),
 }
-OUTPUTS = ("bits.txt", "x1_held.txt")
+OUTPUTS = ("bits.txt", "x1_held.txt", "loop.txt")
 
 
 class PostError(Exception):
@@ -72,6 +77,14 @@ def write_held(path: Path, sw: m.Swing) -> None:
     path.write_text("".join(lines), encoding="ascii")
 
 
+def write_loop(path: Path, chk: m.Loop) -> None:
+    lines = ["# cycle u_v x1_v x2_v w_v bit x2_err_v wrong\n"]
+    lines += [f"{c:d} {u:.6e} {a:.6e} {b:.6e} {w:.6e} {v:+d} {e:.3e} {int(x):d}\n"
+              for c, u, a, b, w, v, e, x in zip(chk.cycle, chk.u, chk.x1, chk.x2, chk.w,
+                                                  chk.bits, chk.x2_err, chk.wrong)]
+    path.write_text("".join(lines), encoding="ascii")
+
+
 def post_dc(d: Path) -> list[tuple[str, float | int]]:
     dcin = dcin_from_env()
     wave = read_wave(d / "wave.txt", COLUMNS["dc"])
@@ -94,8 +107,23 @@ def post_swing(d: Path) -> list[tuple[str, float | int]]:
     b = m.bits(wave, cyc)
     write_bits(d / "bits.txt", b)
     write_held(d / "x1_held.txt", s1)
+    chk = m.loop_check(wave, cyc)
+    write_loop(d / "loop.txt", chk)
     return [("x1_peak_v", s1.held_peak), ("x1_cont_peak_v", s1.cont_peak),
-            ("x2_peak_v", s2.held_peak), ("cycles", m.N_SWING)]
+            ("x2_peak_v", s2.held_peak), ("cycles", m.N_SWING), *m.loop_figures(chk)]
+
+
+def post_loop(d: Path) -> list[tuple[str, float | int]]:
+    wave = read_wave(d / "wave.txt", COLUMNS["loop"])
+    cyc = m.cycles_after_reset(wave)
+    m.need_cycles(cyc, m.LOOP_FIRST + m.N_LOOP, "loop")
+    chk = m.loop_check(wave, cyc)
+    dec = m.decision_check(wave, cyc, chk)
+    write_bits(d / "bits.txt", m.bits(wave, cyc))
+    write_loop(d / "loop.txt", chk)
+    return [*m.loop_figures(chk), ("cycles", len(chk.cycle)), ("summer_gain", dec.gain),
+            ("summer_gain_est", m.summer_gain()), ("cmp_misses", dec.cmp_misses),
+            ("summer_misses", dec.summer_misses)]
 
 
 def post_startup(d: Path) -> list[tuple[str, float | int]]:
@@ -104,7 +132,7 @@ def post_startup(d: Path) -> list[tuple[str, float | int]]:
     return [("cycles", st.cycles)]
 
 
-KINDS = {"dc": post_dc, "swing": post_swing, "startup": post_startup}
+KINDS = {"dc": post_dc, "swing": post_swing, "loop": post_loop, "startup": post_startup}
 
 
 def fmt(value) -> str:

@@ -8,8 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from knitpath import measure as m
 from knitpath import post
-from knitpath.wave import write_wave
+from knitpath.wave import read_wave, write_wave
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import synthwave as sw  # noqa: E402
@@ -36,7 +37,7 @@ def dc_wave(d, b=None, **kw):
     return b
 
 
-def swing_wave(d):
+def swing_wave(d, with_u=True):
     rng = np.random.default_rng(8)
     b = bits_by_clock()
     spec = {}
@@ -49,8 +50,10 @@ def swing_wave(d):
         h2[RST + 150] = -big
         q[RST + 77] = -0.41 if name == "x1" else 0.25
         spec[name] = dict(h1=h1, h2=h2, q=q, j1=np.full(NCYC, 0.35), j2=np.full(NCYC, -0.35))
-    cols = sw.record(NCYC, bits=b, x1=spec["x1"], x2=spec["x2"])
-    write_wave(d / "wave.txt", {k: cols[k] for k in post.COLUMNS["swing"]})
+    u = lambda t: 0.3 * np.sin(2 * np.pi * 78.125e3 * t)  # noqa: E731
+    cols = sw.record(NCYC, bits=b, x1=spec["x1"], x2=spec["x2"], extra_cols={"u": u})
+    names = [k for k in post.COLUMNS["swing"] if with_u or k != "u"]
+    write_wave(d / "wave.txt", {k: cols[k] for k in names})
     return b, spec
 
 
@@ -114,7 +117,10 @@ def test_swing(tmp_path, capsys):
     rc, out, err = run_main(capsys, "swing", "--dir", str(tmp_path))
     assert rc == 0, err
     figs = parse(out)
-    assert list(figs) == ["x1_peak_v", "x1_cont_peak_v", "x2_peak_v", "cycles"]
+    assert list(figs)[:4] == ["x1_peak_v", "x1_cont_peak_v", "x2_peak_v", "cycles"]
+    assert [name for name, _ in m.loop_figures(m.loop_check(
+        read_wave(tmp_path / "wave.txt"), m.cycles_after_reset(read_wave(tmp_path / "wave.txt"))))] \
+        == list(figs)[4:]
     assert float(figs["x1_peak_v"]) == pytest.approx(0.17, abs=1e-9)
     assert float(figs["x1_cont_peak_v"]) == pytest.approx(0.41, abs=1e-9)
     assert float(figs["x2_peak_v"]) == pytest.approx(0.23, abs=1e-9)
@@ -251,5 +257,6 @@ def test_on_a_record_written_by_ngspice(tmp_path):
     assert float(figs["x1_peak_v"]) == pytest.approx(0.08, abs=1e-4)
     assert float(figs["x1_cont_peak_v"]) == pytest.approx(0.08, abs=1e-6)
     assert float(figs["x2_peak_v"]) == pytest.approx(0.12, abs=1e-4)
+    assert int(figs["loop_checked"]) > 200
     bits = [int(x) for x in (tmp_path / "bits.txt").read_text().split()]
     assert bits[:6] == [1, -1, -1, 1, -1, -1]

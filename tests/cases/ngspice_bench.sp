@@ -9,12 +9,13 @@ vd dout 0 pulse(0 1.2 25n 0.1n 0.1n 49.8n 150n)
 vx1 xp 0 sin(0.6 0.08 78.125k)
 vx1n xn 0 dc 0.6
 vx2 x2p 0 sin(0 0.12 78.125k 0 0 90)
+vu u 0 sin(0 0.3 78.125k 0 0 45)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1n 27.6u 0 1n
 let x1 = v(xp) - v(xn)
 let x2 = v(x2p)
-wrdata wave.txt p1 p2 rst vdd dout x1 x2
+wrdata wave.txt p1 p2 rst vdd dout x1 x2 u
 .endc
 .end

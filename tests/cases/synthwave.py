@@ -138,3 +138,70 @@ def startup_record(ncyc: int, vdd_bt, vdd_bv, cm_err, vcm=0.61, vcmi=0.245, junk
         cols[name] = pwl(t, *phase_signal(target + e1, target + e2, q=np.full(ncyc, target + 3 * junk),
                                           j1=jj, j2=jj, start=0.0))
     return cols
+
+
+def held_constant(ncyc: int, values):
+    """Breakpoints of a signal that holds values[c] through clock cycle c, stepping at its
+    start (0.0-0.1 ns)."""
+    bt, bv = [0.0], [float(values[0])]
+    for c in range(ncyc):
+        t0 = cycle_start(c) / NS
+        prev = values[c - 1] if c else values[0]
+        bt += [t0, t0 + 0.1]
+        bv += [prev, values[c]]
+    return np.array(bt) * NS, np.array(bv, dtype=float)
+
+
+def loop_states(u, rst_cycles: int, flip=(), x2_slip=None, c2: float = 8.0):
+    """The ideal loop (a1 = 0.25, a2 = 0.5, c1 = 8, Vref 0.5 V) run on u (one value a clock
+    cycle), states zero through the reset. Decisions in `flip` (clock cycles) are inverted;
+    x2_slip = (clock cycle, volts) adds to that cycle's x2 step. c2 = 0 decides as a loop
+    whose x2 path is dead, while x2 still integrates.
+    Returns bits, x1 and x2 (n + 1 states: before each cycle and after the last) and w."""
+    n = len(u)
+    bits = -np.ones(n, dtype=int)
+    x1 = np.zeros(n + 1)
+    x2 = np.zeros(n + 1)
+    w = np.zeros(n)
+    for c in range(n):
+        if c < rst_cycles:
+            continue
+        w[c] = u[c] + 8.0 * x1[c] + 8.0 * x2[c]
+        seen = u[c] + 8.0 * x1[c] + c2 * x2[c]
+        bits[c] = 1 if seen > 0 else -1
+        if c in flip:
+            bits[c] = -bits[c]
+        x1[c + 1] = x1[c] + 0.25 * (u[c] - 0.5 * bits[c])
+        x2[c + 1] = x2[c] + 0.5 * x1[c]
+        if x2_slip is not None and c == x2_slip[0]:
+            x2[c + 1] += x2_slip[1]
+    return bits, x1, x2, w
+
+
+def loop_record(u, rst_cycles: int = 6, vc_gain=None, vc_flip=(), **kw):
+    """A swing/loop record of the ideal loop on u (see loop_states): held states h1 = x[c],
+    h2 = x[c + 1], kicks and junk just after each edge. With vc_gain, also the comparator input
+    vc = vc_gain w (inverted in the clock cycles vc_flip) held through phi1, and clkc rising
+    24.0-24.1 ns and falling 25.1-25.2 ns of every cycle."""
+    u = np.asarray(u, dtype=float)
+    n = u.size
+    bits, x1, x2, w = loop_states(u, rst_cycles, **kw)
+    junk = np.where(np.arange(n) % 2, 0.3, -0.3)
+    sx = {name: dict(h1=x[:-1], h2=x[1:], q=x[1:] + junk, j1=x[:-1] - junk, j2=x[1:] + junk)
+          for name, x in (("x1", x1), ("x2", x2))}
+    extra = {"u": lambda t: pwl(t, *held_constant(n, u))}
+    if vc_gain is not None:
+        vc = vc_gain * w
+        vc[list(vc_flip)] *= -1
+        extra["vc"] = lambda t: pwl(t, *phase_signal(vc, -vc, q=3 * vc, j1=vc, j2=-vc))
+        bt, bv = [0.0], [0.0]
+        for c in range(n):
+            t0 = cycle_start(c) / NS
+            bt += [t0 + 24.0, t0 + 24.1, t0 + 25.1, t0 + 25.2]
+            bv += [0.0, 1.0, 1.0, 0.0]
+        ck = (np.array(bt) * NS, np.array(bv))
+        extra["clkc"] = lambda t: pwl(t, *ck)
+    cols = record(n, rst_cycles=rst_cycles, bits=bits, x1=sx["x1"], x2=sx["x2"], extra_cols=extra)
+    if "clkc" in cols:
+        cols["clkc"] = cols["clkc"] * cols["vdd"]
+    return cols, bits, w
