@@ -10,17 +10,23 @@ rclk clks clk 50
 vrst rst 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 xclk clk rst p1 p1b p1d p1db p2 p2b p2d p2db clkc vdd 0 clkgen
 
-* x1 sets each cycle's input, applied mid-phi2 before its decision: the comparator sees
-* C1/(Cff + C1 + C2 + 10 fF) = 0.46 of it, so x1 = vd/0.46 (measured: vc below).
-* Signs alternate every cycle, so a decision that repeats the previous one is an error.
-.param g1=0.46
-.param d1={1m/g1} d10={10u/g1} d50={50m/g1}
+* x1 sets each cycle's input, applied mid-phi2 before its decision; the comparator sees
+* C1/(Cff + C1 + C2 + 20 fF) = 0.4495 of it and 0.0561 of u (measured: vc below). Signs alternate
+* every cycle, so a decision that repeats the previous one is an error. The last six cycles put
+* u at 0.236 V against a 1 or 2 mV input, with the sign opposite to it: the summer's bottom plates
+* then sit far apart, where the StrongARM's turn-on kick once decided them wrongly.
+.param g1=0.4495 gu=0.0561 ua=0.236
+.param d1={1m/g1} d2={2m/g1} d10={10u/g1} d50={50m/g1} du={gu*ua/g1}
 vx1p x1p 0 pwl(
 + 0n {0.6-d50/2} 50n {0.6-d50/2} 50.1n {0.6+d1/2} 100n {0.6+d1/2} 100.1n {0.6-d1/2}
 + 150n {0.6-d1/2} 150.1n {0.6+d10/2} 200n {0.6+d10/2} 200.1n {0.6-d10/2} 250n {0.6-d10/2}
 + 250.1n {0.6+d50/2} 300n {0.6+d50/2} 300.1n {0.6-d1/2} 350n {0.6-d1/2} 350.1n {0.6+d1/2}
 + 400n {0.6+d1/2} 400.1n {0.6-d10/2} 450n {0.6-d10/2} 450.1n {0.6+d10/2} 500n {0.6+d10/2}
 + 500.1n {0.6-d50/2} 550n {0.6-d50/2} 550.1n {0.6+d1/2} 600n {0.6+d1/2} 600.1n {0.6-d10/2}
++ 650n {0.6-d10/2} 650.1n {0.6+d1/2+du/2} 700n {0.6+d1/2+du/2} 700.1n {0.6-d1/2-du/2}
++ 750n {0.6-d1/2-du/2} 750.1n {0.6+d1/2+du/2} 800n {0.6+d1/2+du/2} 800.1n {0.6-d1/2-du/2}
++ 850n {0.6-d1/2-du/2} 850.1n {0.6+d2/2+du/2} 900n {0.6+d2/2+du/2} 900.1n {0.6-d2/2-du/2}
++ 950n {0.6-d2/2-du/2}
 + )
 vx1n x1n 0 pwl(
 + 0n {0.6+d50/2} 50n {0.6+d50/2} 50.1n {0.6-d1/2} 100n {0.6-d1/2} 100.1n {0.6+d1/2}
@@ -28,11 +34,29 @@ vx1n x1n 0 pwl(
 + 250.1n {0.6-d50/2} 300n {0.6-d50/2} 300.1n {0.6+d1/2} 350n {0.6+d1/2} 350.1n {0.6-d1/2}
 + 400n {0.6-d1/2} 400.1n {0.6+d10/2} 450n {0.6+d10/2} 450.1n {0.6-d10/2} 500n {0.6-d10/2}
 + 500.1n {0.6+d50/2} 550n {0.6+d50/2} 550.1n {0.6-d1/2} 600n {0.6-d1/2} 600.1n {0.6+d10/2}
++ 650n {0.6+d10/2} 650.1n {0.6-d1/2-du/2} 700n {0.6-d1/2-du/2} 700.1n {0.6+d1/2+du/2}
++ 750n {0.6+d1/2+du/2} 750.1n {0.6-d1/2-du/2} 800n {0.6-d1/2-du/2} 800.1n {0.6+d1/2+du/2}
++ 850n {0.6+d1/2+du/2} 850.1n {0.6-d2/2-du/2} 900n {0.6-d2/2-du/2} 900.1n {0.6+d2/2+du/2}
++ 950n {0.6+d2/2+du/2}
 + )
 * input from 50 ohm per side, x2 held by its integrator
-vup ups 0 0.6
+vup ups 0 pwl(
++ 0n 0.6 50n 0.6 50.1n 0.6 100n 0.6 100.1n 0.6 150n 0.6 150.1n 0.6 200n 0.6 200.1n 0.6 250n 0.6
++ 250.1n 0.6 300n 0.6 300.1n 0.6 350n 0.6 350.1n 0.6 400n 0.6 400.1n 0.6 450n 0.6 450.1n 0.6
++ 500n 0.6 500.1n 0.6 550n 0.6 550.1n 0.6 600n 0.6 600.1n 0.6 650n 0.6 650.1n {0.6-ua/2}
++ 700n {0.6-ua/2} 700.1n {0.6+ua/2} 750n {0.6+ua/2} 750.1n {0.6-ua/2} 800n {0.6-ua/2}
++ 800.1n {0.6+ua/2} 850n {0.6+ua/2} 850.1n {0.6-ua/2} 900n {0.6-ua/2} 900.1n {0.6+ua/2}
++ 950n {0.6+ua/2}
++ )
+vun uns 0 pwl(
++ 0n 0.6 50n 0.6 50.1n 0.6 100n 0.6 100.1n 0.6 150n 0.6 150.1n 0.6 200n 0.6 200.1n 0.6 250n 0.6
++ 250.1n 0.6 300n 0.6 300.1n 0.6 350n 0.6 350.1n 0.6 400n 0.6 400.1n 0.6 450n 0.6 450.1n 0.6
++ 500n 0.6 500.1n 0.6 550n 0.6 550.1n 0.6 600n 0.6 600.1n 0.6 650n 0.6 650.1n {0.6+ua/2}
++ 700n {0.6+ua/2} 700.1n {0.6-ua/2} 750n {0.6-ua/2} 750.1n {0.6+ua/2} 800n {0.6+ua/2}
++ 800.1n {0.6-ua/2} 850n {0.6-ua/2} 850.1n {0.6+ua/2} 900n {0.6+ua/2} 900.1n {0.6-ua/2}
++ 950n {0.6-ua/2}
++ )
 rup ups vinp 50
-vun uns 0 0.6
 run uns vinn 50
 vx2p x2p 0 0.6
 vx2n x2n 0 0.6
@@ -53,14 +77,15 @@ cw3 clkc 0 10f
 .save v(vdd) v(cmp) v(cmn) v(clkc) v(p1d) v(p2d) v(dacp) v(dacpb) v(dacn) v(dacnb) v(dout)
 .save v(xdut.fp) v(xdut.fm) v(xdut.hi) v(xdut.lo)
 .control
-tran 20p 700n
+tran 20p 1000n
 let vsup = v(vdd)[0]
 let h = vsup/2
 let vlo = 0.1*vsup
 let vhi = 0.9*vsup
 let lo10 = 0.1*vsup
-compose vd values (-0.05) 0.001 (-0.001) 1e-05 (-1e-05) 0.05 (-0.001) 0.001 (-1e-05) 1e-05 (-0.05) 0.001 (-1e-05)
-let ncyc = 13
+compose vd values (-0.05) 0.001 (-0.001) 1e-05 (-1e-05) 0.05 (-0.001) 0.001 (-1e-05) 1e-05 (-0.05) 0.001 (-1e-05) 0.001 (-0.001) 0.001 (-0.001) 0.002 (-0.002)
+let ncyc = 19
+let ufirst = 13
 let vc = v(cmp) - v(cmn)
 
 * whichever way it decides: the output that falls, the decided signal, the select that rises
@@ -75,10 +100,11 @@ let th1 = -1
 let th10 = -1
 let t50 = -1
 let tdo = -1
-let vc1 = 1
+let vc1 = 1e3
 let vc10 = 0
 let kick = 0
 let sign_errors = 0
+let sign_errors_u = 0
 let dout_errors = 0
 let sel_errors = 0
 let clkc_p1d = 1
@@ -142,6 +168,9 @@ while k lt ncyc
   * select stays low, both are low after phi2
   let bad = (tck lt 0) | (tdn lt 0) | (thi lt 0) | (pos ne (vdk gt 0))
   let sign_errors = sign_errors + bad
+  if k ge ufirst
+    let sign_errors_u = sign_errors_u + bad
+  end
   let dexp = pos*vsup
   let dbad = (abs(dmid - dexp) gt vlo) | (abs(dhold - dexp) gt vlo) | (tdr lt 0)
   let dout_errors = dout_errors + dbad
@@ -164,7 +193,7 @@ while k lt ncyc
   let amp = abs(vdk)
   let avc = abs(vpre)*1e3
   echo "cycle $&k vd $&vdk vc_mv $&vpre : t_dec_ns $&td t_hi_ns $&tdh t_dout_ns $&tdd clkc_to_p1d_ns $&gap sign_bad $&bad dout_bad $&dbad sel_bad $&sbad"
-  if (amp gt 0.0009) & (amp lt 0.0011)
+  if (amp gt 0.0009) & (amp lt 0.0011) & (k lt ufirst)
     if td gt t1
       let t1 = td
     end
@@ -212,6 +241,7 @@ echo "vc_10uv_max_uv = $&vc10"
 echo "kick_mv = $&kick"
 echo "clkc_to_p1d_min_ns = $&clkc_p1d"
 echo "sign_errors = $&sign_errors"
+echo "sign_errors_u = $&sign_errors_u"
 echo "dout_errors = $&dout_errors"
 echo "sel_errors = $&sel_errors"
 .endc

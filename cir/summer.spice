@@ -1,8 +1,9 @@
 .subckt summer vinp vinn x1p x1n x2p x2n cmp cmn vcm p1 p1b p1d p1db p2 p2b vdd vss
 * Cff : C1 : C2 = 1 : 8 : 8; the 0.43 pF on each top node keeps the comparator's kickback small
-* and loads each integrator with 0.2 pF
-xcffp cmp bffp cap_cmim w=4.1u l=4.1u
-xcffn cmn bffn cap_cmim w=4.1u l=4.1u
+* and loads each integrator with 0.25 pF, its hold capacitor below included. Cff is 4.03 um, not 4.1: the kit's perimeter term
+* (0.04 fF/um) adds 0.65 fF to it and 1.8 fF to C1, and 4.1 um gave the u path 3 % too much weight.
+xcffp cmp bffp cap_cmim w=4.03u l=4.03u
+xcffn cmn bffn cap_cmim w=4.03u l=4.03u
 xc1p cmp b1p cap_cmim w=11.5u l=11.5u
 xc1n cmn b1n cap_cmim w=11.5u l=11.5u
 xc2p cmp b2p cap_cmim w=11.5u l=11.5u
@@ -23,6 +24,15 @@ xr1p vcm b1p p2 p2b vdd vss sum_tg
 xr1n vcm b1n p2 p2b vdd vss sum_tg
 xr2p vcm b2p p2 p2b vdd vss sum_tg
 xr2n vcm b2n p2 p2b vdd vss sum_tg
+
+* 50 fF from each x1 and x2 bottom plate to vss: the StrongARM's turn-on pulls both top nodes
+* down by about 80 mV in 0.3 ns, and bare bottom plates followed it by 60-80 mV and recovered
+* through their switches at rates that depend on the signal, a differential kick of up to 7 mV at
+* ss_cold that decided 2 mV inputs wrongly when u was large. The capacitors hold the plates.
+xhb1p b1p vss cap_cmim w=5.7u l=5.7u
+xhb1n b1n vss cap_cmim w=5.7u l=5.7u
+xhb2p b2p vss cap_cmim w=5.7u l=5.7u
+xhb2n b2n vss cap_cmim w=5.7u l=5.7u
 
 * top nodes to vdd in phi2, so the comparator's NMOS pair has its gate drive at every corner;
 * 1 um / 0.13 um: about 1.5 kohm at 1.08 V, 0.7 ns with 0.45 pF
