@@ -42,8 +42,8 @@ xmtn cmn p2b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 .subckt sum_tg a b en enb vdd vss
 * At ss_cold (1.08 V, -40 C) both devices sit near threshold at mid-rail, the NMOS with its body
-* effect: 0.5 um / 1 um left a 54 mV step on 0.2 pF 22 mV short after the 24 ns of phi1. 2 um / 8 um
-* settle it within 0.5 mV; the PMOS, the stronger one there, takes the width.
+* effect: 0.5 um / 1 um left a 54 mV step on 0.2 pF 22 mV short after the 24 ns of phi1; 2 um / 8 um
+* leave about 0.5 mV. The PMOS, the stronger one there, takes the width.
 xmn a en b vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmp a enb b vdd sg13_lv_pmos w=8u l=0.13u ng=4
 .ends sum_tg
