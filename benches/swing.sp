@@ -1,17 +1,16 @@
-knitpath swing bench: first-integrator swing with a -2 dBFS sine (architecture, measurement "swing")
-* -2 dBFS = 0.397 V peak differential at fs/256 = 78.125 kHz; 288 cycles after the reset release; the
-* post script (knitpath.post swing) discards 32 and reports the held state x1_peak_v (sampled just
-* before each phi1 and phi2 falling edge, DR4) and the continuous peak x1_cont_peak_v beside it.
+knitpath swing bench: held and continuous x1 swing and the loop check, -2 dBFS sine at fs/256
 .include benches/modulator.inc
 * reltol 1e-4: no run of the modulator has stopped at this setting; at 2e-3 the comparator's
-* regeneration can stop one (design notes)
+* regeneration can stop one
 .option method=gear reltol=1e-4 klu
-* sine from 50 ohm per side, starting at the reset release (600 ns) with zero phase
+
+* 0.397 V peak differential from 50 ohm per side, zero phase at the reset release (600 ns)
 .param apk=0.397
 vinp vips 0 sin(0.60 {apk/2} 78.125k 600n 0 0)
 rinp vips vinp 50
 vinn vins 0 sin(0.60 {-apk/2} 78.125k 600n 0 0)
 rinn vins vinn 50
+
 .save v(dout) v(vdd) v(rst) v(xdut.p1) v(xdut.p2) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vinp) v(vinn)
 .control
 * 288 cycles after the reset release (600 ns): 14.4 us, plus 50 ns
