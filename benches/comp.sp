@@ -107,7 +107,7 @@ let sign_errors = 0
 let sign_errors_u = 0
 let dout_errors = 0
 let sel_errors = 0
-let clkc_p1d = 1
+let clkc_p1d = 1e3
 let prevpos = 0
 let k = 1
 while k lt ncyc
