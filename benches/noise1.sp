@@ -103,6 +103,9 @@ xoln ooutn vcm cap_cmim w=25.76u l=25.76u
 .control
 option sparse
 option reltol=1e-5 vntol=1e-9
+* the extracted integ1 needs more than 100 iterations to its operating point at ss_cold; at 100 it
+* fell to a transient op and a wrong state
+option itl1=500
 * ph1: across Cs1, 1 kHz .. 100 GHz
 noise v(nz1) vcms dec 20 1k 100G
 setplot noise2

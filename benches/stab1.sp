@@ -97,11 +97,9 @@ lcm22 xi22.cmc scm22 1G
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-* operating point at reltol 1e-4.  A tighter reltol 1e-5 vntol 1e-9 made the op fail outright
-* (gmin stepping, source stepping, then the transient op) whenever an OTA sat railed or far off its
-* bias (a cascode bias on a wrong net, ss -40 C), and it bought nothing: the op is symmetric to
-* ~1e-11 V at either tolerance (ss -40 C) and the figures agree to 5 digits.
-option reltol=1e-4
+* A tighter reltol failed the op with an OTA railed by a planted fault; the extracted integ1 needs
+* more than 100 iterations at ss_cold, where the op otherwise fell to a transient op.
+option reltol=1e-4 itl1=500
 op
 echo "dc_xp1_v = $&v(xp1)"
 echo "dc_xn1_v = $&v(xn1)"

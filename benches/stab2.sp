@@ -63,9 +63,8 @@ lcm12 xi12.cmc scm12 1G
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-* operating point at reltol 1e-4, as in benches/stab1.sp: a tighter reltol made the op fail outright
-* whenever an OTA sat railed or far off its bias.
-option reltol=1e-4
+* a tighter reltol failed the op with an OTA railed far off its bias
+option reltol=1e-4 itl1=500
 op
 echo "dc_xp1_v = $&v(xp1)"
 echo "dc_xn1_v = $&v(xn1)"
