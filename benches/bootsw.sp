@@ -108,7 +108,9 @@ let oxide_max = max(oxide_max, vecmax(ox_xm6))
 let oxide_max = max(oxide_max, vecmax(ox_xmt))
 let oxide_max = max(oxide_max, vecmax(ox_xm7))
 let oxide_excess = 1000*(oxide_max - v(vdd)[0])
+let oxide_ratio = oxide_max/v(vdd)[0]
 echo "oxide_max_v = $&oxide_max"
 echo "oxide_excess_mv = $&oxide_excess"
+echo "oxide_over_vdd = $&oxide_ratio"
 .endc
 .end
