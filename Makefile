@@ -9,7 +9,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all test build layout layout-png sim dc-all signoff integ1 blocks bench-% clean
+.PHONY: all test build layout layout-png sim dc-all signoff integ1 crossings blocks bench-% clean
 
 all: test build
 
@@ -52,6 +52,10 @@ signoff:
 # the drawn first integrator: DRC, LVS, extraction and stab1 on its extracted netlist
 integ1: build/gds/integ1.gds
 	signoff run signoff/integ1.toml
+
+# each block's shortest bench at the crossings beyond the sign-off corners, once, outside CI
+crossings: build
+	signoff run benches/crossings.toml
 
 blocks: bench-clk bench-comp bench-bootsw bench-step1 bench-noise1
 

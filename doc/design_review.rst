@@ -1,0 +1,114 @@
+knitpath: design review
+=======================
+
+One row per fault found in the reviews of the plan ("knitpath - design review of the plan"): the
+failing case, its severity, the fix, the test or run that covers it and where it stands. Figures
+name their run; "schematic" or "extracted" says which netlist of integ1 was simulated. Runs are
+``signoff sim signoff/knitpath.toml BENCH --corner C`` unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 9 22 20 20
+
+   * - ID
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - DR1
+     - SNDR and SFDR taken over half the band
+     - limits
+     - band bins 2 to N/(2 OSR) computed from N and OSR
+     - ``tests/test_spectrum.py``: a spur at bin 900 is found, a synthetic f^4 floor within 0.2 dB, a halved band or doubled OSR fails
+     - code and tests done; the model that uses them comes later
+   * - DR2
+     - the SNDR budget claimed margin it does not have
+     - budgets, limits
+     - the noise target of 28 uV in band; the model's SNDR at every corner
+     - model SNDR rows; a make target at 85 C with bcs capacitors
+     - waits for the model. integ1's in-band noise is 31 to 39 uV (DR3), so the sndr row is expected to miss by about 1 dB
+   * - DR3
+     - OTA noise taken in band, not sampled
+     - budgets
+     - per-sample noise of phi1 and phi2 (phi2 integrated to at least 10 times its bandwidth), in-band share 1/OSR
+     - ``benches/noise1.sp`` at the four corners
+     - extracted, 2026-12-21: in band 36.4 uV tt, 39.4 ss_hot, 31.3 ss_cold, 32.3 ff_cold (target 28); OTA1 1/f 24.8, 28.1, 22.3, 21.0 uV (target 8); phi2 per sample 173, 178, 140, 160 uV (target 150). **Not met.** Chopping OTA1 at fs/2 is the route, in design
+   * - DR4
+     - the swing bench recorded the phi2 kick, not the swing
+     - limits
+     - held state sampled before each phi1 and phi2 falling edge, continuous peak beside it
+     - ``benches/swing.sp``; ``benches/step1.sp`` for the worst DAC step
+     - held swing met at every corner (README); step1 settles to 0.1 % within phi2 at every corner, recovery slope under the 150 V/us budget
+   * - DR5
+     - the stability bench unloaded the OTA and saw one phase
+     - ordinary operation, limits
+     - Tian's double injection at the opp/xp tie, every load in place, DM and CM, both static phases
+     - ``benches/stab1.sp``, ``benches/stab2.sp``; ``tests/test_stab.py``
+     - met at every corner on the extracted integ1 (README, and ``signoff run signoff/integ1.toml``)
+   * - DR6
+     - reset by shorting Ci starves the PMOS input pair
+     - limits
+     - differential reset: outputs to vcm, virtual grounds to vcmi, CMFB preset, Ci never shorted
+     - ``benches/startup.sp`` from empty capacitors
+     - startup row met at every corner (README)
+   * - DR7
+     - the DAC could act on the previous bit
+     - budgets
+     - DAC selects from p2d and a DAC latch set by the StrongARM's decided outputs, cleared after every phi2
+     - ``benches/comp.sp`` through the summer; ``benches/clk.sp``
+     - schematic, 2026-12-21: decided signal 0.41 / 0.55 ns after clkc at 1 mV / 10 uV tt, 1.06 / 1.58 ss_cold, 0.74 / 1.04 ss_hot, 0.25 / 0.32 ff_cold; sign, dout and select errors 0
+   * - DR8
+     - the simulation cost was optimistic
+     - budgets
+     - fewer switching events and devices; options chosen from long runs; every long run logs its cost
+     - ``rusage`` in every long run's log; CI wall time in the README
+     - the dc bench runs in CI at about 730 Newton iterations a cycle (tt); the mismatch runs that stop are DR14
+   * - DR9
+     - the model-against-transistors swing compared two chaotic records
+     - limits
+     - the model replays the transistor run's own input and bits from its x1 at cycle 32
+     - the agree bench
+     - waits for the model; ``knitpath.post swing`` writes the bits and held states it needs
+   * - DR10
+     - a first-order loop (x2 path dead) passes every transistor row
+     - ordinary operation
+     - each cycle from the held states: dout against sign(u + 8 x1 + 8 x2) outside a 2 mV band at the comparator, x2 steps against a2 x1 within 2 mV; rows hold the misses at zero
+     - ``benches/loop.sp`` at every corner, the swing bench, ``tests/test_loop.py``; planted fault ``tests/faults/summer_x2_open.patch``
+     - loop bench 0 misses at the four corners (schematic); 0 at ss_cold and ff_cold on the extracted integ1 (2026-12-21); swing 0 misses at tt, ss_cold, ff_cold (schematic)
+   * - DR11
+     - the extracted first integrator was never simulated in the modulator
+     - limits
+     - integ1 has its layout key in the modulator configuration, so every modulator bench runs its extracted netlist
+     - every modulator row in CI
+     - done: dc, swing, loop, power, startup and stab1 run on the extracted integ1 (README)
+   * - DR12
+     - the decimator's 19-bit output wraps at positive full scale
+     - limits
+     - bits as +-1, a 20-bit two's complement output
+     - the decimator bench with runs of 190 ones and zeros
+     - waits for the decimator
+   * - DR13
+     - the summer's common mode against the comparator's NMOS pair
+     - limits
+     - the summer's top nodes reset to vdd; vcmi leaves the summer's ports
+     - ``benches/comp.sp``: the summer drives the comparator from its own floating capacitances
+     - done; decision times under DR7
+   * - DR14
+     - the dc rows could not run in CI
+     - budgets
+     - the decision events mended, logic and devices cut, gear with reltol 2e-3
+     - CI with both dc rows
+     - both dc rows run in CI; dc_mean_typ met. 9 of the 24 mismatch runs stop with "timestep too small" at the comparator's regeneration or its latches as p2d falls. Attempts: the decision moved onto driven nodes with options from long runs; cshunt 1e-16; the trapezoidal rule. **Open**, in ``signoff/pending``
+   * - DR15
+     - the comparator decides on floating summer nodes
+     - ordinary operation
+     - clkc rises one gate before p1 falls, while the summer's bottom plates are driven; 2 um / 8 um summer gates and 50 fF hold capacitors on its x1 and x2 bottom plates against the StrongARM's turn-on kick
+     - the loop check of DR10 at every corner
+     - no decision misses outside the 2 mV band (DR10)
+   * - DR16
+     - a thin oxide in the bootstrapped switch sees 2 V
+     - limits
+     - the boost PMOS's gate follows the capacitor's bottom plate; an NMOS joins that plate to vin as p1d rises
+     - ``benches/bootsw.sp`` prints every device's worst abs(Vgs) and abs(Vgd); row bootsw_oxide
+     - static stress gone; 3 to 5 % above vdd during the p1d edges (1.053 vdd at ss_cold). **Open**, in ``signoff/pending``
