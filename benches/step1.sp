@@ -3,14 +3,15 @@ step1: OTA1 large step: the worst DAC step, 0.9 V diff on Cs1, recovers and sett
 .include cir/integ1.spice
 .include cir/integ2.spice
 
-vdd vdd 0 {vdd}
-vcms vcm_s 0 0.6
+* supply and references ramp from 0 over 20 ns
+vdd vdd 0 pwl(0 0 20n {vdd})
+vcms vcm_s 0 pwl(0 0 20n 0.6)
 rcm vcm_s vcm 10
-vcmis vcmi_s 0 0.25
+vcmis vcmi_s 0 pwl(0 0 20n 0.25)
 rcmi vcmi_s vcmi 10
-vrps vrefp_s 0 0.85
+vrps vrefp_s 0 pwl(0 0 20n 0.85)
 rrp vrefp_s vrefp 10
-vrns vrefn_s 0 0.35
+vrns vrefn_s 0 pwl(0 0 20n 0.35)
 rrn vrefn_s vrefn 10
 iba vdd ibias 10u
 xb ibias ib1 ib2 vdd 0 bias
@@ -48,7 +49,8 @@ xs4 x2n vcm cap_cmim w=11.49u l=11.49u
 
 .control
 save xp xn
-tran 0.1n 350n
+* from empty capacitors, so that no transient fallback settles the operating point
+tran 0.1n 350n uic
 let x1 = v(xp) - v(xn)
 * cycle 5: u = -0.4, v = +1 (x1 steps down by 0.225 v); dac at 276.0 ns, p2 ends 299.0 ns
 meas tran x1s_dn find x1 at=273.9n
