@@ -1,26 +1,4 @@
-noise1: integ1 thermal noise per sample (DR3): phi1 sampling network, phi2 integrating network, OTA1 1/f in band
-* Three static copies, each analysed by its own .noise (default sparse solver: KLU breaks .noise):
-*   ph1   integ1 frozen in phi1: the sampling network (bottom plate through a 300 ohm resistor
-*         standing for the bootstrapped switch, Cs1, the top-plate switch to vcmi).  Output: the
-*         differential voltage across Cs1, [v(csp)-v(tp)] - [v(csn)-v(tn)], integrated from 1 kHz
-*         to 100 GHz (the RC corner is ~0.4 GHz).  This is the charge Cs1 keeps when p1 opens,
-*         already referred to the input u: expected sqrt(2 kT / Cs1) = 129 uV at 27 C.
-*   ph2   integ1 frozen in phi2 with its loads (integ2 frozen in phi2): the integrating network.
-*         The charge that phi2 leaves on Ci1 is Cs1 times the voltage across Cs1 when p2 opens,
-*         so the per-sample noise referred to u is the differential voltage across Cs1,
-*         [v(tp)-v(csp)] - [v(tn)-v(csn)]: OTA noise through the closed loop plus switch noise.
-*         Integrated from the band edge (156.25 kHz; below it the OTA's low-frequency noise is
-*         counted as in-band noise by the third copy) to 10 GHz, and the ratio of that limit to the
-*         spectrum's -3 dB bandwidth is printed (it must be >= 10).
-*   ota   OTA1 alone (its own bias, 1 pF per side), open loop with a DC servo: its differential
-*         input-referred noise integrated over the band, 10 Hz .. 156.25 kHz.  In the switched
-*         circuit this low-frequency noise adds to u one to one.
-* Figures (uV rms, differential; "in" = referred to u; x1 = times a1 = 0.25):
-*   sig_ph1_uv, sig_ph1_ktc_uv (2kT/Cs1 by hand at the corner temperature), sig_ph2_uv,
-*   inband_ph1_uv, inband_ph2_uv (sigma / sqrt(OSR = 64): white per sample, folded into band),
-*   flicker_inband_uv, inband_total_uv (root sum of squares), sig_ph1_x1_uv, sig_ph2_x1_uv,
-*   bw_ph2_mhz, int_over_bw (upper limit / bandwidth).
-* Noise in ngspice is small-signal: these figures are estimates from .noise on static phases.
+noise1: integ1 thermal noise per sample: phi1 sampling network, phi2 integrating network, OTA1 1/f in band
 .include cir/bias.spice
 .include cir/integ1.spice
 .include cir/integ2.spice
@@ -36,7 +14,7 @@ rrp vrefp_s vrefp 10
 vrns vrefn_s 0 0.35
 rrn vrefn_s vrefn 10
 
-* ---------------- ph1: sampling network ----------------
+* ph1: sampling network
 ib1a vdd ibias1 10u
 xb1 ibias1 ib11 ib21 vdd 0 bias
 * the bootstrapped switch (on, p1d), as its 300 ohm Ron budget: a noisy resistor to the input CM
@@ -51,14 +29,14 @@ xsm2p x2p1 vcm cap_cmim w=11.49u l=11.49u
 xsm2n x2n1 vcm cap_cmim w=11.49u l=11.49u
 enz1 nz1 0 value={v(csp1) - v(xi11.tp) - v(csn1) + v(xi11.tn)}
 
-* ---------------- ph2: integrating network ----------------
+* ph2: integrating network
 ib1b vdd ibias2 10u
 xb2 ibias2 ib12 ib22 vdd 0 bias
 xi12 csp2 csn2 vrefp vrefn vcm vcmi xp2 xn2 xp2 xn2 0 hi hi 0 hi 0 0 hi 0 ib12 vdd 0 integ1
 xi22 xp2 xn2 vcm vcmi x2p2 x2n2 x2p2 x2n2 0 hi 0 hi hi 0 hi 0 0 ib22 vdd 0 integ2
 enz2 nz2 0 value={v(xi12.tp) - v(csp2) - v(xi12.tn) + v(csn2)}
 
-* ---------------- DC servos through 1 GH (bench only, noiseless) ----------------
+* DC servos through 1 GH (bench only, noiseless)
 egp11 sgp11 0 value={v(vcmi) + 0.5*(v(xp1)-v(xn1))}
 egn11 sgn11 0 value={v(vcmi) - 0.5*(v(xp1)-v(xn1))}
 ecm11 scm11 0 value={v(xi11.vbn) + 0.5*(v(xp1)+v(xn1)) - v(vcm)}
@@ -84,7 +62,7 @@ lgp22 xi22.vgp sgp22 1G
 lgn22 xi22.vgn sgn22 1G
 lcm22 xi22.cmc scm22 1G
 
-* ---------------- ota: OTA1 alone, input-referred low-frequency noise ----------------
+* ota: OTA1 alone, input-referred low-frequency noise
 ib1c vdd ibias3 10u
 xb3 ibias3 ib13 ib23 vdd 0 bias
 vid vid 0 dc 0 ac 1
@@ -140,8 +118,8 @@ let int_over_bw = 10e9/f[kbw]
 setplot noise4
 let sig_ph2_uv = onoise_total*1e6
 
-* ota: input-referred, 10 Hz .. 156.25 kHz
-noise v(ooutp, ooutn) vid dec 20 10 156.25k
+* ota: input-referred over the test record's band, bins 2 to 1024
+noise v(ooutp, ooutn) vid dec 20 305.18 156.25k
 setplot noise6
 let flicker_inband_uv = inoise_total*1e6
 

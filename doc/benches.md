@@ -63,3 +63,16 @@ v = -1), and x1 steps by 0.225 V each way. Cycles 5 and 6 are measured:
 | settle1m_*_ns | from the DAC connection to the last time the error exceeds 1 mV |
 | settle01_*_ns | the same for 0.1 % of the step (0.225 mV) |
 | step_err_*_mv | x1 change over the cycle less the ideal 0.25 (u - v (vrefp - vrefn)) |
+
+noise1 holds three static copies, each analysed by its own `.noise` with the default solver (KLU
+breaks `.noise`). All noise figures are estimates from `.noise` on static phases, in uV rms
+differential, referred to the input u unless named `_x1` (times a1 = 0.25):
+
+| copy | network | output and band |
+|---|---|---|
+| ph1 | integ1 frozen in phi1: 300 ohm for the bootstrapped switch, Cs1, the top-plate switch | the voltage across Cs1, 1 kHz to 100 GHz; sqrt(2kT/Cs1) = 129 uV at 27 C is printed beside it |
+| ph2 | integ1 and integ2 frozen in phi2 | the voltage across Cs1 when p2 opens, from 156.25 kHz to 10 GHz, at least 10 times the spectrum's bandwidth (`int_over_bw`) |
+| ota | OTA1 alone, 1 pF a side, open loop with a DC servo | input-referred, over bins 2 to 1024 of the test record (305 Hz to 156.25 kHz) |
+
+The per-sample figures fold into the band as sigma / sqrt(64); `inband_total_uv` is the root sum
+of squares of both phases and OTA1's low-frequency noise.
