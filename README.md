@@ -9,14 +9,17 @@ function is (1 - z^-1)^2, and the integrators carry only shaped quantization err
 integrator's swing stays small. Supply 1.08-1.32 V, -40 to 85 C; the clock, the 10 uA bias current
 and the references come from the bench.
 
-This is the first cut: every analog block at transistor level, as a schematic. Nothing is drawn yet,
-and the real-number model, the sinc3 decimator and the datasheet come later (see `signoff/pending`).
+The first integrator is drawn (`layout/integ1.py`, kit PCells) and every modulator bench simulates
+its extracted netlist; the other blocks are schematics with estimated wire loads between them. The
+real-number model, the sinc3 decimator and the datasheet come later (see `signoff/pending`).
 
-**Status.** The sign-off is OPEN, not signed off. Every transistor row runs in CI on the schematic
-at every corner, the two DC rows included, and the typical DC row is met. The mismatch DC row is not
-measured: 9 of its 24 runs stop with ngspice's "timestep too small" (design notes, "The decision
-and the cost of the long runs"), so it stands in `signoff/pending` with the figures of the runs that
-finish.
+**Status.** The sign-off is OPEN, not signed off. Every transistor row runs in CI at every corner,
+the two DC rows included, on the extracted integ1. The typical DC row, the swing, stability,
+start-up and power rows and the loop checks are met. Two rows stand in `signoff/pending`: the
+mismatch DC row, because some of its 24 runs stop with ngspice's "timestep too small" at the
+comparator's decision (design notes), and the bootstrapped switch's oxide row, which a device
+exceeds by 3 to 5 % during the p1d edges. integ1's in-band noise is 28.5 to 35.9 uV against the
+plan's 28 uV target; chopping OTA1 is the route and is not built yet.
 
 ## Block diagram
 
@@ -26,7 +29,7 @@ finish.
                 p1d                    ^         +-> [integ2] -x2-+                   |
                                        +----------- DAC selects dacp, dacn <----------+
       clk -> [clkgen] - p1 p1d p2 p2d (+ complements), clkc          ibias -> [bias] - ib1, ib2
-      vrefp vrefn vcm vcmi (bench references) -> integ1, integ2, summer
+      vrefp vrefn vcm (bench references) -> integ1, integ2, summer; vcmi -> integ1, integ2
 
     x1[n+1] = x1[n] + 0.25 (u[n] - v[n])      integ1, Cs1/Ci1 = 0.5 pF / 2.0 pF
     x2[n+1] = x2[n] + 0.5 x1[n]               integ2, Cs2/Ci2 = 0.25 pF / 0.5 pF
@@ -35,14 +38,14 @@ finish.
 
 | block | file | what it is |
 |---|---|---|
-| bootsw | `cir/bootsw.spice` | bootstrapped NMOS bottom-plate input switch, 0.2 pF boost capacitor, one per side |
-| integ1 | `cir/integ1.spice` (+ `ota`, `cmfb`) | first integrator: PMOS-input folded-cascode OTA with regulated NMOS cascodes, switched-capacitor CMFB, DAC and differential reset switches |
+| bootsw | `cir/bootsw.spice` | bootstrapped NMOS bottom-plate input switch, 0.2 pF boost capacitor, its boost PMOS gated from the capacitor's bottom plate, one per side |
+| integ1 | `cir/integ1.spice` (+ `ota`, `cmfb`), drawn by `layout/integ1.py` | first integrator: PMOS-input folded-cascode OTA with regulated NMOS cascodes, switched-capacitor CMFB, DAC and differential reset switches; 127 x 156 um |
 | integ2 | `cir/integ2.spice` (+ `ota`, `cmfb`) | second integrator, the same OTA at half the bias current |
-| summer | `cir/summer.spice` | passive switched-capacitor summer, top nodes reset to vdd on phi2 |
+| summer | `cir/summer.spice` | passive switched-capacitor summer, top nodes reset to vdd on phi2, 50 fF hold capacitors on the x1 and x2 bottom plates |
 | comparator | `cir/comparator.spice` | StrongARM latch, NOR SR latch (dout) and NOR DAC latch set by the StrongARM's decided outputs, DAC selects |
 | clkgen | `cir/clkgen.spice` | non-overlapping two-phase generator with delayed phases and the comparator clock |
 | bias | `cir/bias.spice` | NMOS mirror of the bench current to the two OTAs |
-| knitpath | `cir/knitpath.spice` | the top cell (not a signoff cell), with estimated wire loads |
+| knitpath | `cir/knitpath.spice` | the top cell (not a signoff cell), reference decoupling and estimated wire loads between blocks |
 
 ## Results
 
@@ -96,19 +99,29 @@ swing run at tt.
 ## Set-up
 
 The project needs `signoff` (the sign-off tool installed on this machine, `signoff help`), ngspice
-45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, and pytest.
+45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic and Netgen (for the drawn integ1),
+Python 3 with numpy and matplotlib, and pytest.
 
     make sim     # the main job at typical: the modulator on a DC input of +0.5 FS, printing the bitstream mean
     make test    # the measurement code's tests (pytest)
 
 `make sim` says before it starts how long it takes and prints the elapsed minutes while ngspice
-runs: 12.0 minutes at tt on this machine (2026-12-21, the machine otherwise idle). It ends with the
-bitstream mean and its error.
+runs: 12.0 minutes at tt on this machine (2026-12-21, the machine otherwise idle, integ1 as a
+schematic). It ends with the bitstream mean and its error.
 
-`make signoff` runs the whole sign-off (`signoff run signoff/knitpath.toml`); `make bench-NAME
-CORNER=C` runs one block bench (clk, comp, bootsw, step1, noise1, stab1, stab2) at one corner.
+| target | what it does |
+|---|---|
+| `make build` | draws integ1 into `build/gds/integ1.gds` |
+| `make signoff` | the whole sign-off of the modulator, `signoff run signoff/knitpath.toml` |
+| `make integ1` | DRC, LVS, extraction and the extracted stability row of integ1, `signoff run signoff/integ1.toml` |
+| `make bench-NAME CORNER=C` | one bench at one corner (clk, comp, bootsw, step1, noise1, stab1, stab2, loop) |
+| `make crossings` | each block's shortest bench at the crossings beyond the sign-off corners |
+| `make layout-png` | the layout picture below |
+
 The last line of a sign-off run is its verdict: **only SIGNOFF PASS is signed off.** A run whose
 only failures stand in `signoff/pending` ends SIGNOFF OPEN: it is not signed off.
+
+![integ1 as drawn](doc/plots/integ1_layout.png)
 
 ## Continuous integration
 
@@ -121,9 +134,10 @@ time points, Newton iterations and CPU time (`rusage`) in its run folder.
 
 ## Files
 
-`cir/` one block a file · `benches/` plain ngspice decks (the modulator benches share
-`benches/modulator.inc`) · `knitpath/` Python measurement code (waveform reader, bitstream mean,
-held swing, start-up, windowed-FFT SNDR/SFDR, Tian loop gain, ideal loop) · `tests/` pytest,
+`cir/` one block a file · `layout/` the integ1 layout script and its picture · `benches/` plain
+ngspice decks (the modulator benches share `benches/modulator.inc`) and the crossings
+configuration · `knitpath/` Python measurement code (waveform reader, bitstream mean, held swing,
+loop check, start-up, windowed-FFT SNDR/SFDR, Tian loop gain, ideal loop) · `tests/` pytest,
 `tests/cases/` test inputs written here, `tests/faults/` planted faults · `signoff/` the
-configuration, the locked limits copy and `pending` · `doc/` design notes, the design-review
-table.
+configurations, the locked limits copies and `pending` · `doc/` design notes, the design-review
+table `design_review.rst`, the testbenches, plots.
