@@ -33,7 +33,7 @@ name their run; "schematic" or "extracted" says which netlist of integ1 was simu
      - budgets
      - per-sample noise of phi1 and phi2 (phi2 integrated to at least 10 times its bandwidth), in-band share 1/OSR
      - ``benches/noise1.sp`` at the four corners
-     - extracted, 2026-12-21, over bins 2 to 1024 of the test record: in band 33.5 uV tt, 35.9 ss_hot, 28.5 ss_cold, 30.0 ff_cold (target 28); OTA1 1/f 20.3, 23.0, 18.2, 17.1 uV (target 8); phi2 per sample 173, 178, 140, 160 uV (target 150). **Not met.** Chopping OTA1 at fs/2 is the route, in design
+     - extracted, 2026-12-21, over bins 2 to 1024 of the test record: in band 33.5 uV tt, 35.9 ss_hot, 28.5 ss_cold, 30.0 ff_cold (target 28); OTA1 1/f 20.3, 23.0, 18.2, 17.1 uV (target 8); phi2 per sample 173, 178, 140, 160 uV (target 150). **Not met.** A chopped OTA1 (schematic, not yet drawn or in the product) gives 21.7 to 27.5 uV, see the design notes
    * - DR4
      - the swing bench recorded the phi2 kick, not the swing
      - limits

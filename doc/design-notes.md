@@ -333,3 +333,30 @@ opp/opn. Fix: 0.3 um gaps, mirrored p and n track order, each output track besid
 ground (about 42 fF, 2 % of Ci1, in parallel with it). Phase margin on the extracted netlist:
 84.4 deg tt, 85.5 ss_hot, 84.2 ss_cold, 82.2 ff_cold (`signoff run signoff/integ1.toml`,
 2026-12-21), crossover 90 to 125 MHz.
+
+## integ1 noise (2026-12-21)
+
+**In-band noise above the 28 uV target.**
+Symptom: noise1 on the extracted integ1 gives 28.5 to 35.9 uV in band over bins 2 to 1024 (33.5 uV
+at tt), of which OTA1's low-frequency noise is 17 to 23 uV against its 8 uV share, and the phi2
+per-sample noise 140 to 178 uV against 150 uV.
+Cause: a per-device breakdown from `.noise` on the first cut (tt, input-referred, 10 Hz to
+156 kHz) puts 13.8 uV on each input device, 7.7 uV on each PMOS top source and about 7.3 uV on
+each side's NMOS sinks; cascodes and boost devices add about 1.1 uV. The phi2 noise at tt is
+124 uV from the switches (DAC gates 112 uV, p2 switch 51 uV, about kT/C on Cs1) and 112 uV from
+the OTA, whose sinks and top sources sit at gm/Id near 10 because the 1.08 V headroom allows no
+more overdrive.
+Fix, in design and not yet in the product (branch wt-noise, schematic only): OTA1 chopped at
+fs/2 with three choppers of 20 um switches (at the input gates, at the folding nodes below the
+sinks, and at the top sources' drains), toggled 1.3 to 4 ns after p1 rises by a static
+master-slave flip-flop inside integ1 built from p1, p2 and rst, a 120/0.3 um input pair in weak
+inversion and 0.25 pF more load per side. Two choppers were not enough (the unchopped top
+sources alone gave 8.7 uV); longer top sources halved their 1/f but added 2 uV of phi2 noise.
+Dynamic held nodes in the chopper clock gave the static benches no stable operating point, so the
+flip-flop is static. On the schematic at the four corners: in band 21.7 to 27.5 uV, 1/f 1.2 to
+2.0 uV, phi2 135 to 172 uV (above 150 at tt, ss_hot and ff_cold); stab1 phase margin 77.6 to
+81.2 deg; the swing run took 11 % more Newton iterations a cycle. Halving the DAC switches cut
+7 uV of phi2 noise but the phi2 phase margin to 57 deg at ss_hot, and was reverted.
+Still open: the chopper must be drawn into integ1 before it can join the modulator, whose benches
+run the extracted integ1; the phi2 target needs more OTA1 current or another topology.
+Runs: `signoff sim signoff/knitpath.toml noise1|stab1|step1|swing --corner C` on that branch.
