@@ -360,3 +360,38 @@ flip-flop is static. On the schematic at the four corners: in band 21.7 to 27.5 
 Still open: the chopper must be drawn into integ1 before it can join the modulator, whose benches
 run the extracted integ1; the phi2 target needs more OTA1 current or another topology.
 Runs: `signoff sim signoff/knitpath.toml noise1|stab1|step1|swing --corner C` on that branch.
+
+## Summer and the loop check (2026-12-21)
+
+The loop check compares every decision from the held states with sign(u + 8 x1 + 8 x2) outside a
+2 mV band at the comparator (0.0348 in w, with the summer's gain of 0.0575 from w to the
+comparator, computed from its capacitors and measured 0.0574 to 0.0576 on the loop bench), and
+every x2 step with 0.5 x1 within 2 mV. The band was set before any corner was run. Runs are the
+loop bench (64 cycles) and probe decks at ss_cold, schematic.
+
+**Summer switches too weak at ss_cold.**
+Symptom: 5 decisions of 64 missed at ss_cold, up to 16.8 mV at the comparator; through the summer
+the comparator bench read 50 mV as 44.7 mV and 1 mV as 1.31 or 0.95 mV by the previous input.
+Cause: 0.5 um / 1 um transmission gates sit near threshold at mid-rail at 1.08 V and -40 C; a
+54 mV step ended 22 mV short after phi1, and the phi2 reset left 2 to 10 mV behind.
+Fix: 2 um / 8 um gates, about 0.5 mV left.
+
+**Cff 3 % too large.**
+Cause: the kit's perimeter term (0.04 fF/um) made C1/Cff 7.74 instead of 8, a static 0.41 mV at
+u = 0.236 V. Fix: Cff 4.03 um square.
+
+**The comparator's turn-on kick became a signal-dependent error.**
+Symptom: one miss at 2.3 mV at ss_cold; in a probe with u = 0.236 V, inputs of -1 and -2 mV were
+decided wrongly. Cause: as the StrongARM turns on, the summer's top nodes drop about 80 mV in
+0.3 ns; the bare bottom plates followed by 60 to 80 mV and recovered through their switches at
+rates that depend on the signal, up to 7 mV of differential kick. Wider x1 and x2 switches
+(4 um / 16 um) also cured it, at about 150 fF more on p1db. Fix: 50 fF from each x1 and x2 bottom
+plate to vss. After it: no miss on the loop bench at the four corners, none on the swing bench.
+
+Still open: at ss_cold, decisions below about 1 mV finish after p1d falls (1.58 ns against a
+1.17 ns gap), and p1d's fall then steps the comparator input by 5 to 8 mV while it decides. This
+stays inside the band, but the summer's switches should open only after the decision: a wider
+clkc-to-p1d gap at the slow corners (1.6 to 2 ns) would restore it. The summer adds about 95 fF
+to p1db and p2b and 21 fF to p1d and p2 (estimates from W L Cox), beyond the clock bench's 150 fF
+per phase, and the stability benches still stand the summer in as 200 fF per side where it now
+loads x1 and x2 with 250 fF in phi1; the modulator benches carry the real loads.
