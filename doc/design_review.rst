@@ -4,7 +4,8 @@ knitpath: design review
 One row per fault found in the reviews of the plan ("knitpath - design review of the plan"): the
 failing case, its severity, the fix, the test or run that covers it and where it stands. Figures
 name their run; "schematic" or "extracted" says which netlist of integ1 was simulated. Runs are
-``signoff sim signoff/knitpath.toml BENCH --corner C`` unless a row says otherwise.
+``signoff sim signoff/knitpath.toml BENCH --corner C`` unless a row says otherwise; noise1 and the
+checks named extracted ran while integ1's layout key stood in the modulator configuration.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +46,7 @@ name their run; "schematic" or "extracted" says which netlist of integ1 was simu
      - ordinary operation, limits
      - Tian's double injection at the opp/xp tie, every load in place, DM and CM, both static phases
      - ``benches/stab1.sp``, ``benches/stab2.sp``; ``tests/test_stab.py``
-     - met at every corner on the extracted integ1 (README, and ``signoff run signoff/integ1.toml``)
+     - met at every corner on the schematic (README) and, for OTA1, on the extracted integ1: 82.2 to 85.5 deg (``signoff run signoff/integ1.toml``, 2026-12-21)
    * - DR6
      - reset by shorting Ci starves the PMOS input pair
      - limits
@@ -75,13 +76,13 @@ name their run; "schematic" or "extracted" says which netlist of integ1 was simu
      - ordinary operation
      - each cycle from the held states: dout against sign(u + 8 x1 + 8 x2) outside a 2 mV band at the comparator, x2 steps against a2 x1 within 2 mV; rows hold the misses at zero
      - ``benches/loop.sp`` at every corner, the swing bench, ``tests/test_loop.py``; planted fault ``tests/faults/summer_x2_open.patch``
-     - loop bench 0 misses at the four corners (schematic); 0 at ss_cold and ff_cold on the extracted integ1 (2026-12-21); swing 0 misses at tt, ss_cold, ff_cold (schematic)
+     - loop bench 0 misses at the four corners (schematic) and at ss_cold and ff_cold on the extracted integ1; swing 0 misses at the four corners (schematic), all 2026-12-21; the planted fault gave 19 misses at tt and 18 at ss_cold on a copy
    * - DR11
      - the extracted first integrator was never simulated in the modulator
      - limits
      - integ1 has its layout key in the modulator configuration, so every modulator bench runs its extracted netlist
      - every modulator row in CI
-     - done: dc, swing, loop, power, startup and stab1 run on the extracted integ1 (README)
+     - **Open.** With the extracted integ1 the dc runs stopped in 4 of 8 tt runs (CI attempt of 2026-12-21), so the modulator benches run its schematic again; integ1 alone is signed off drawn and extracted (``signoff run signoff/integ1.toml``), and the extracted integ1 in the loop is in ``signoff/pending``
    * - DR12
      - the decimator's 19-bit output wraps at positive full scale
      - limits

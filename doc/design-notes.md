@@ -395,3 +395,18 @@ clkc-to-p1d gap at the slow corners (1.6 to 2 ns) would restore it. The summer a
 to p1db and p2b and 21 fF to p1d and p2 (estimates from W L Cox), beyond the clock bench's 150 fF
 per phase, and the stability benches still stand the summer in as 200 fF per side where it now
 loads x1 and x2 with 250 fF in phi1; the modulator benches carry the real loads.
+
+## The extracted integ1 in the modulator (2026-12-21)
+
+**The dc runs stop far more often on the extracted integ1.**
+Symptom: with integ1's layout key in the modulator configuration, the CI run of 2026-12-21 had
+four of the eight tt dc runs stopped within 20 us with "timestep too small", the nominal
+dcin = -0.25 run among them, three at the decision 25.4 ns into a cycle and one on the clock
+edge; the run was ended there. The same eight tt decks cut to 200 cycles (scratch, `runs/lead/E`)
+finished without a stop on the schematic integ1 at reltol 2e-3, while on the extracted integ1 at
+reltol 1e-3 one of them (nominal, dcin = 0.5) stopped at 5.2 us.
+Cause: not found. The extracted netlist has no net that is only on capacitors and no capacitor
+below 1 aF; the stops are the comparator's events of the notes above, made more frequent.
+Fix, for now: the modulator benches simulate integ1's schematic, which has no wire loads since
+the block was drawn; integ1 stays signed off on its own (DRC, LVS, extracted phase margin). The
+extracted integ1 in the loop waits in `signoff/pending` for the stops to be mended.
