@@ -357,8 +357,12 @@ flip-flop is static. On the schematic at the four corners: in band 21.7 to 27.5 
 2.0 uV, phi2 135 to 172 uV (above 150 at tt, ss_hot and ff_cold); stab1 phase margin 77.6 to
 81.2 deg; the swing run took 11 % more Newton iterations a cycle. Halving the DAC switches cut
 7 uV of phi2 noise but the phi2 phase margin to 57 deg at ss_hot, and was reverted.
-Still open: the chopper must be drawn into integ1 before it can join the modulator, whose benches
-run the extracted integ1; the phi2 target needs more OTA1 current or another topology.
+A layout with the chopper (branch wt-chop, not merged) passes `signoff run signoff/integ1.toml`
+(DRC, LVS, extracted phase margin 75.8 to 79.0 deg) at 26,528 um2, over the 0.02 mm2 estimate;
+its flip-flop needs a `.nodeset` in the stability bench to find the operating point, and noise1
+on that extracted netlist gives 25.1 uV in band at tt and 26.2 uV at ss_hot.
+Still open: the chopped integ1 is not yet in the product, and its modulator runs (dc, swing, loop)
+are not done; the phi2 target needs more OTA1 current or another topology.
 Runs: `signoff sim signoff/knitpath.toml noise1|stab1|step1|swing --corner C` on that branch.
 
 ## Summer and the loop check (2026-12-21)
