@@ -100,7 +100,7 @@ checks named extracted ran while integ1's layout key stood in the modulator conf
      - budgets
      - the decision events mended, logic and devices cut, gear with reltol 2e-3
      - CI with both dc rows
-     - both dc rows run in CI; dc_mean_typ met. 9 of the 24 mismatch runs stop with "timestep too small" at the comparator's regeneration or its latches as p2d falls. Attempts: the decision moved onto driven nodes with options from long runs; cshunt 1e-16; the trapezoidal rule. **Open**, in ``signoff/pending``
+     - both dc rows run in CI; dc_mean_typ met. 9 of the 24 mismatch runs stopped in the first CI run of 2026-12-21, 10 in the last with "timestep too small" at the comparator's regeneration or its latches as p2d falls. Attempts: the decision moved onto driven nodes with options from long runs; cshunt 1e-16; the trapezoidal rule. **Open**, in ``signoff/pending``
    * - DR15
      - the comparator decides on floating summer nodes
      - ordinary operation

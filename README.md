@@ -52,25 +52,27 @@ into the product yet.
 
 ## Results
 
-From the CI run of 2026-12-21 (`bash .ci/run` on a clean clone of commit "Copy the newly locked
-integ1 limits", `signoff run signoff/knitpath.toml`, every corner; every figure is **from the
-schematic**, nothing is drawn or extracted yet). Verdict: `SIGNOFF OPEN knitpath (not signed
-off)`. The open rows are in `signoff/pending`; rows whose part is not built yet (the model, the
-decimator, its flow) read as not measured.
+From the CI run of 2026-12-21 (`bash .ci/run` on a clean clone of commit "Modulator benches back
+on integ1's schematic", `signoff run signoff/knitpath.toml`, every corner). Every figure in this
+table is **from the schematic**, integ1 included. Verdict: `SIGNOFF OPEN knitpath (not signed
+off)`; the open rows are in `signoff/pending`, and rows whose part is not built yet (the model,
+the decimator, its flow) read as not measured. The same run gave `SIGNOFF PASS integ1` for the
+drawn first integrator: zero DRC errors, an LVS match and its phase margin on the extracted
+netlist, 82.2 to 85.5 deg against 55 (area 19,812 um2).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | bitstream mean error, 512 cycles after 32 discarded, DC input dcin of FS, typical | at most 0.02 | 0 | FS | tt dcin=0.5 | 0 | 0 | met on the schematic |
 | bitstream mean error, every corner with fixed-seed mismatch | at most 0.03 |  | FS |  |  |  | not measured |
-| first-integrator differential output, peak over 256 cycles of a -2 dBFS 78 kHz sine | at most 0.3 | 0.19202 | V | tt | 0.17416 | 0.19202 | met on the schematic |
-| first OTA, differential loop phase margin with its integrator load | at least 55 | 81.344 | deg | ff_cold | 81.344 | 86.791 | met on the schematic |
+| first-integrator differential output, peak over 256 cycles of a -2 dBFS 78 kHz sine | at most 0.3 | 0.19206 | V | tt | 0.17182 | 0.19206 | met on the schematic |
+| first OTA, differential loop phase margin with its integrator load | at least 55 | 81.038 | deg | ff_cold | 81.038 | 86.623 | met on the schematic |
 | first OTA, DC gain with its integrator load | at least 50 | 59.867 | dB | ss_hot | 59.867 | 71.21 | met on the schematic |
-| first OTA, common-mode (switched-capacitor CMFB) loop phase margin | at least 55 | 83.129 | deg | ff_cold | 83.129 | 92.203 | met on the schematic |
+| first OTA, common-mode (switched-capacitor CMFB) loop phase margin | at least 55 | 82.755 | deg | ff_cold | 82.755 | 92.497 | met on the schematic |
 | second OTA, differential loop phase margin with its integrator load | at least 55 | 78.059 | deg | ff_cold | 78.059 | 81.013 | met on the schematic |
 | second OTA, DC gain with its integrator load | at least 50 | 66.272 | dB | ss_hot | 66.272 | 73.416 | met on the schematic |
 | second OTA, common-mode (switched-capacitor CMFB) loop phase margin | at least 55 | 74.315 | deg | ff_cold | 74.315 | 75.67 | met on the schematic |
 | clock cycles from the supply reaching 90% until the modulator is settled, within the 32 discarded cycles | at most 32 | 20.266 | cycles | ss_hot | 1.227 | 20.266 | met on the schematic |
-| total power from the supply, bias current included, modulator running | at most 1.6 | 0.6257 | mW | tt | 0.6257 | 0.6257 | met on the schematic |
+| total power from the supply, bias current included, modulator running | at most 1.6 | 0.62877 | mW | tt | 0.62877 | 0.62877 | met on the schematic |
 | model SNDR at -3 dBFS, thermal part estimated from .noise | at least 70 |  | dB |  |  |  | not measured |
 | model SFDR at -3 dBFS | at least 78 |  | dBc |  |  |  | not measured |
 | model SNDR at -3 dBFS, stretch | at least 74 |  | dB |  |  |  | not measured (stretch) |
@@ -85,14 +87,20 @@ decimator, its flow) read as not measured.
 | hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | setup slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| loop bench: decisions against sign(u + 8 x1 + 8 x2) from the held states, outside the band | at most 0 | 0 | decisions | tt | 0 | 0 | met on the schematic |
+| loop bench: second-integrator steps off a2 x1 by more than the band | at most 0 | 0 | cycles | tt | 0 | 0 | met on the schematic |
+| swing bench: decisions against sign(u + 8 x1 + 8 x2) from the held states, outside the band | at most 0 | 0 | decisions | tt | 0 | 0 | met on the schematic |
+| swing bench: second-integrator steps off a2 x1 by more than the band | at most 0 | 0 | cycles | tt | 0 | 0 | met on the schematic |
+| bootstrapped switch: largest abs(Vgs) or abs(Vgd) of any device over 0.35-0.85 V, against vdd | at most 1 | 1.0531 | x vdd | ss_cold | 1.0363 | 1.0531 | missed on the schematic |
 
-The typical DC row holds both inputs (dcin = 0.5 and -0.25, error 0 at each). Of the 24 mismatch
-runs, the 15 that finished gave an error of 0 (14 runs) and 0.0039 FS (one, tt, dcin = -0.25); the
-nine that stopped are listed in `signoff/pending`. The swing row holds the held state; the
-continuous peak, the phi2 kick included, reads 0.38 V at tt, 0.32 V ss_hot, 0.27 V ss_cold and
-0.41 V ff_cold (inside OTA1's output range, not the row). The planted fault
-(`tests/faults/ota1_cascode_bias.patch`) was caught by the ota1_gain row (signoff's faults check
-passed).
+Margins to the limits: the held swing 0.108 V under 0.3 V, the phase margins 19 to 28 deg above
+55, the DC gains 9.9 and 16.3 dB above 50, start-up 11.7 cycles inside 32, power 0.97 mW under
+1.6 mW. The typical DC row holds both inputs (dcin = 0.5 and -0.25, error 0 at each). Of the 24
+mismatch runs, 14 finished, with an error of 0 (12 runs) and 0.0039 FS (two: tt dcin 0.5 and
+ff_cold dcin -0.25); 10 stopped (`signoff/pending`). The swing run's continuous peak, the phi2 kick
+included, reads 0.40 V at tt, 0.30 V ss_hot, 0.27 V ss_cold and 0.43 V ff_cold (inside OTA1's
+output range, not the row). The planted faults were caught: the OTA1 cascode bias by the
+ota1_gain row, the open x2 switch of the summer by loop_misses, the missing Ci1 unit by LVS.
 
 ![x1 over the swing window at tt](doc/plots/swing_tt.png)
 
@@ -148,11 +156,11 @@ only failures stand in `signoff/pending` ends SIGNOFF OPEN: it is not signed off
 ## Continuous integration
 
 `.ci/run` installs what it uses (a Python virtual environment from `requirements.txt`), runs
-`make test`, `make build`, then `signoff run` whole on each configuration in `signoff/`, and prints
-`signoff/pending`. Its wall time in the run above was 4204 s (70 minutes) on this 8-core machine,
-with three other simulation jobs sharing the cores; the 544-cycle dc runs take 12 to 45 minutes
-each of it. That is inside the 120-minute limit and above the 30-minute aim. Every long run logs its
-time points, Newton iterations and CPU time (`rusage`) in its run folder.
+`make test`, `make build`, then `signoff run` whole on each configuration in `signoff/` (integ1,
+then the modulator), and prints `signoff/pending`. Its wall time in the run above was 3550 s
+(59 minutes) on this 8-core machine with little else running, inside the 95-minute target and
+above the 30-minute aim. The 544-cycle dc runs take 13 to 15 minutes of CPU each at reltol 2e-3.
+Every long run logs its time points, Newton iterations and CPU time (`rusage`) in its run folder.
 
 ## Files
 
