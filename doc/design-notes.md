@@ -259,9 +259,12 @@ runs stopped elsewhere within their first 8 us (at the clock edge and at decisio
 trapezoidal rule instead of gear (28 % fewer iterations over the first 1.2 us) also stopped three
 of the nine within their first 7 us. Both were ended there. Neither changes the stop rate, which
 stays at about one stop in 1,000 to 1,500 mismatch cycles.
+The last CI run of 2026-12-21, after the summer's and the bootstrapped switch's changes, stopped
+10 of the 24 mismatch runs (2 at tt, 2 at ss_hot, 4 at ss_cold, 2 at ff_cold, the two at ff_cold
+exactly on a clock-edge breakpoint); the nominal tt runs finished.
 Still open: the row dc_mean_mismatch stays in signoff/pending. The events are the comparator's
-regeneration and its latches switching as p2d falls; the next attempt is at the circuit, not the
-options.
+regeneration and its latches switching at the clock edge; the next attempt is at the circuit, not
+the options.
 
 **The cost of a long run.**
 Symptom: 1080 Newton iterations a cycle at reltol 1e-3 (tt, the difference between a 1.1 us and a
