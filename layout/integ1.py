@@ -200,21 +200,9 @@ for t, b, size in cmfb_caps:
     placed.append((t, b, size, cmfb_y))
 straps = {"rtp": 1.5, "rtn": 5.5, "cmc": 10.5}
 for net, dx in straps.items():
-    x = cmfb_x + dx
-    units = [(y + size / 2) for t, b, size, y in placed if t == net]
-    box("tm2", x - 1.0, min(units) - 1.0, x + 1.0, exit_y)
-    for y in units:
-        square("tv2", x, y, 0.9)
-        square("tm1", x, y, 2.0)
-    via(x, exit_y, "m3", "tm2")
-    stub("array", net, x, exit_y)
+    top_exit(cmfb_x + dx, [y + size / 2 for t, b, size, y in placed if t == net], net)
 for (t, b, size, y), dx in zip(placed, (8.5, 12.5, 3.5, 7.5)):
-    x = cmfb_x + dx
-    box("m4", x - 0.2, y + size / 2 - 0.7, x + 0.2, exit_y)
-    for dy in (-0.5, 0.0, 0.5):
-        square("v4", x, y + size / 2 + dy, 0.19)
-    via(x, exit_y, "m3", "m4")
-    stub("array", b, x, exit_y)
+    bottom_exit(cmfb_x + dx, [y + size / 2], b)
 
 # devices: one table row per PCell; a schematic device drawn in parts (interdigitated or
 # common-centroid) has one row per part, with the part's width and fingers, and netgen merges
