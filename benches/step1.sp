@@ -52,7 +52,7 @@ save xp xn
 * from empty capacitors, so that no transient fallback settles the operating point
 tran 0.1n 350n uic
 let x1 = v(xp) - v(xn)
-* cycle 5: u = -0.4, v = +1 (x1 steps down by 0.225 v); dac at 276.0 ns, p2 ends 299.0 ns
+* cycle 5: u = -0.4, v = +1 (x1 steps down by 0.225 V); DAC at 276.0 ns, p2 ends 299.0 ns
 meas tran x1s_dn find x1 at=273.9n
 meas tran x1e_dn find x1 at=298.9n
 meas tran xpe_dn find v(xp) at=298.9n
@@ -68,7 +68,7 @@ let rec_rate_dn_vus = 0.5*0.6*m_kick_dn_v/(t20_dn - t80_dn)/1e6
 let settle1m_dn_ns = (ts1_dn - 276n)*1e9
 let settle01_dn_ns = (ts2_dn - 276n)*1e9
 let step_err_dn_mv = ((x1e_dn - x1s_dn) - 0.25*(-0.4 - 0.5))*1e3
-* cycle 6: u = +0.4, v = -1 (x1 steps up by 0.225 v); dac at 326.0 ns, p2 ends 349.0 ns
+* cycle 6: u = +0.4, v = -1 (x1 steps up by 0.225 V); DAC at 326.0 ns, p2 ends 349.0 ns
 meas tran x1s_up find x1 at=323.9n
 meas tran x1e_up find x1 at=348.9n
 meas tran xpe_up find v(xp) at=348.9n

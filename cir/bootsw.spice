@@ -17,8 +17,8 @@ xm2 cbp g vdd cbp sg13_lv_pmos w=1u l=0.13u ng=1
 * 2 um: the gate node rises in about 0.2 ns
 xm3 g gx cbp cbp sg13_lv_pmos w=2u l=0.13u ng=1
 xm4 cbn g vin vss sg13_lv_nmos w=2u l=0.13u ng=1
-* xm9 joins the bottom plate to vin as p1d rises, before the gate is boosted: left floating there,
-* it was pulled 0.2 V below vss as the gate charged from cb, and gx with it
+* xm9 joins the bottom plate to vin as p1d rises, before the gate is boosted: a floating bottom
+* plate is pulled 0.2 V below vss as the gate charges from cb, and gx with it
 * 1 um: wider lowers the boost, because cb loses charge through xm2 until the gate rises
 xm9 cbn p1d vin vss sg13_lv_nmos w=1u l=0.13u ng=1
 
