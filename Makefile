@@ -32,7 +32,7 @@ layout-png: build/gds/integ1.gds
 # the main job: the modulator on a DC input of +0.5 FS at tt, printing the bitstream mean.
 # ngspice in batch mode prints nothing while it runs, and halting it to report (stop and resume)
 # made the long runs stop far more often, so the elapsed time is shown against the estimate.
-sim:
+sim: build/gds/integ1.gds
 	@echo "make sim: one 544-cycle run of the whole modulator as transistors at tt,"
 	@echo "about $(SIM_MINUTES) minutes on this machine (12.0 minutes measured on 2026-12-21)"
 	@signoff sim $(CFG) dc --corner tt --at dcin=0.5 --samples 0 & pid=$$!; start=$$(date +%s); \
@@ -42,11 +42,12 @@ sim:
 	done; wait $$pid
 
 # both dc rows in full: every corner, both inputs, three mismatch samples (26 runs)
-dc-all:
+dc-all: build/gds/integ1.gds
 	signoff sim $(CFG) dc
 
-# the sign-off, whole (about an hour on 8 cores; run it in the background)
-signoff:
+# the modulator's sign-off, whole (about an hour on 8 cores; run it in the background); integ1
+# is simulated from its extracted layout
+signoff: build/gds/integ1.gds
 	signoff run $(CFG)
 
 # the drawn first integrator: DRC, LVS, extraction and stab1 on its extracted netlist
@@ -59,7 +60,7 @@ crossings: build
 
 blocks: bench-clk bench-comp bench-bootsw bench-step1 bench-noise1
 
-bench-%:
+bench-%: build/gds/integ1.gds
 	signoff sim $(CFG) $* --corner $(CORNER)
 
 clean:

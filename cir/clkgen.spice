@@ -74,4 +74,18 @@ xnb p2d rst n2c vdd vss ck_nor2
 xnd ckb n2c cc0 vdd vss ck_nand2
 * 0.3 um / 0.6 um on about 20 fF: the clkc edge that this gives
 xc2 cc0 clkc vdd vss ck_inv wn=0.3u wp=0.6u
+
+* estimated wiring, block not drawn: ~20 um of Metal1/2 a node
+cwckb ckb vss 2f
+cwck ck vss 2f
+cwa1 a1 vss 2f
+cwa2 a2 vss 2f
+cwf1 f1 vss 2f
+cwf2 f2 vss 2f
+cwa1d a1d vss 2f
+cwa2d a2d vss 2f
+cwe1 e1 vss 2f
+cwe2 e2 vss 2f
+cwn2c n2c vss 2f
+cwcc0 cc0 vss 2f
 .ends clkgen

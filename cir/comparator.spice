@@ -70,4 +70,24 @@ xgp p2d qh dacpb vdd vss cmp_nand2 wn=1.5u wp=1.5u
 xip dacpb dacp vdd vss cmp_inv wn=1u wp=2u
 xgn p2d ql dacnb vdd vss cmp_nand2 wn=1.5u wp=1.5u
 xin dacnb dacn vdd vss cmp_inv wn=1u wp=2u
+
+* estimated wiring, block not drawn
+* latch nodes, ~15 um of Metal1/2 at ~0.1 fF/um
+cwxp xp vss 1f
+cwxm xm vss 1f
+cwfp fp vss 2f
+cwfm fm vss 2f
+* decided signals run to three gates each
+cwhi hi vss 2f
+cwlo lo vss 2f
+* latch and select nodes
+cwq q vss 1f
+cwqb qb vss 1f
+cwqh qh vss 1f
+cwqhb qhb vss 1f
+cwql ql vss 1f
+cwqlb qlb vss 1f
+cwclr clr vss 1f
+cwdpb dacpb vss 1f
+cwdnb dacnb vss 1f
 .ends comparator

@@ -58,7 +58,7 @@ checks named extracted ran while integ1's layout key stood in the modulator conf
      - budgets
      - DAC selects from p2d and a DAC latch set by the StrongARM's decided outputs, cleared after every phi2
      - ``benches/comp.sp`` through the summer; ``benches/clk.sp``
-     - schematic, 2026-12-21: decided signal 0.41 / 0.55 ns after clkc at 1 mV / 10 uV tt, 1.06 / 1.58 ss_cold, 0.74 / 1.04 ss_hot, 0.25 / 0.32 ff_cold; sign, dout and select errors 0
+     - schematic with the comparator's estimated wiring, 2026-12-21: decided signal 0.46 / 0.61 ns after clkc at 1 mV / 10 uV tt, 1.13 / 1.76 ss_cold, 0.83 / 1.16 ss_hot, 0.28 / 0.36 ff_cold; sign, dout and select errors 0
    * - DR8
      - the simulation cost was optimistic
      - budgets
@@ -82,7 +82,7 @@ checks named extracted ran while integ1's layout key stood in the modulator conf
      - limits
      - integ1 has its layout key in the modulator configuration, so every modulator bench runs its extracted netlist
      - every modulator row in CI
-     - **Open.** With the extracted integ1 the dc runs stopped in 4 of 8 tt runs (CI attempt of 2026-12-21), so the modulator benches run its schematic again; integ1 alone is signed off drawn and extracted (``signoff run signoff/integ1.toml``), and the extracted integ1 in the loop is in ``signoff/pending``
+     - with the comparator's and clock generator's estimated wiring, every modulator bench runs the extracted integ1 (2026-12-21): all tt dc runs finish, both nominal ones with error 0; the mismatch runs that stop are DR14. integ1 alone is signed off drawn and extracted (``signoff run signoff/integ1.toml``)
    * - DR12
      - the decimator's 19-bit output wraps at positive full scale
      - limits
@@ -100,7 +100,7 @@ checks named extracted ran while integ1's layout key stood in the modulator conf
      - budgets
      - the decision events mended, logic and devices cut, gear with reltol 2e-3
      - CI with both dc rows
-     - both dc rows run in CI; dc_mean_typ met. 9 of the 24 mismatch runs stopped in the first CI run of 2026-12-21, 10 in the last with "timestep too small" at the comparator's regeneration or its latches as p2d falls. Attempts: the decision moved onto driven nodes with options from long runs; cshunt 1e-16; the trapezoidal rule. **Open**, in ``signoff/pending``
+     - both dc rows run in CI; dc_mean_typ met. 9 of the 24 mismatch runs stopped in the first CI run of 2026-12-21, 10 in the last with "timestep too small" at the comparator's regeneration or its latches as p2d falls. Three recorded attempts: the decision moved onto driven nodes, with fewer logic events and options from long runs; cshunt 1e-16, the trapezoidal rule, chgtol and reltol 1e-3; estimated wiring in the comparator and the clock generator (5 of 24 stopped in ``signoff sim`` on the schematic, 2026-12-21). **Open**, in ``signoff/pending``
    * - DR15
      - the comparator decides on floating summer nodes
      - ordinary operation

@@ -266,6 +266,34 @@ Still open: the row dc_mean_mismatch stays in signoff/pending. The events are th
 regeneration and its latches switching at the clock edge; the next attempt is at the circuit, not
 the options.
 
+**The third attempt at the stops: estimated wiring in the comparator and the clock generator.**
+Symptom: the stops above, 10 of 24 mismatch runs in the last CI run.
+Cause, as far as it is known: the step is chosen by the truncation error of the charges, and a
+StrongARM node of a few fF carries less charge than chgtol, so the step is set elsewhere and can
+be 50 to 95 ps when regeneration starts (its time constant is about 10 to 30 ps). The first Newton
+iterations of such a step overshoot, PSP has no voltage limiting, the iterates reach NaN, and
+ngspice retries the shorter step from that iterate (ngspice's transient loop keeps the last
+iterate as the start of a retry). The schematic of the comparator and the clock generator had no
+wiring capacitance at all: every internal node carried only its devices' own.
+Fix: estimated wiring in both blocks, which are not drawn: 1 fF on the StrongARM's xp and xm,
+2 fF on fp and fm and on the decided signals hi and lo (each runs to three gates), 1 fF on every
+latch, clear and select node of the comparator, 2 fF on every internal node of the clock
+generator. The decision slows a little: at ss_cold the decided signal comes 1.13 / 1.76 ns after
+clkc at 1 mV / 10 uV (was 1.06 / 1.58 ns), with no sign, dout or select error; the clkc-to-p1d
+gap there is 1.22 ns, so a 1 mV decision still ends while the summer's bottom plates are driven.
+The non-overlap at ss_hot is 1.94 ns, inside 0.5 to 2 ns.
+Run: `signoff sim signoff/knitpath.toml dc` on a branch with the change (schematic, all 26 runs,
+2026-12-21, 58 min wall with part of the machine shared): 5 of the 24 mismatch runs stopped
+(0 at tt, 1 at ss_hot, 2 at ss_cold, 2 at ff_cold), all at a decision, 25.5 to 25.9 ns into the
+cycle; the 19 that finished gave an error of 0 (16) or 0.0039 FS (3); both nominal tt runs gave 0.
+Kept: the loads are what the drawn blocks will have, and the stops halved. Still open: this is
+the third recorded attempt (the clock and logic changes of the second cut, the options of the
+note above, the wiring), and the row dc_mean_mismatch stays in signoff/pending with these
+figures. What would end the stops is a step no longer than the regeneration's time constant
+while the comparator decides, which the truncation error does not give at these charges and a
+global step limit gives only at twice the cost (200 ps and 100 ps limits above: 56 and 115 % more
+iterations, and still too long a step).
+
 **The cost of a long run.**
 Symptom: 1080 Newton iterations a cycle at reltol 1e-3 (tt, the difference between a 1.1 us and a
 2.1 us run, so the 20 running cycles between them) with 292 MOS, so the 26 dc runs would not fit
@@ -417,3 +445,20 @@ below 1 aF; the stops are the comparator's events of the notes above, made more 
 Fix, for now: the modulator benches simulate integ1's schematic, which has no wire loads since
 the block was drawn; integ1 stays signed off on its own (DRC, LVS, extracted phase margin). The
 extracted integ1 in the loop waits in `signoff/pending` for the stops to be mended.
+
+**The extracted integ1 back in the modulator, with the estimated wiring.**
+Symptom: the stops of the note above kept integ1's layout key out of the modulator configuration.
+Fix: the estimated wiring in the comparator and the clock generator (third attempt at the stops,
+above) made the stops rarer with the extracted integ1 as well, and integ1 has its layout key in
+the modulator configuration again: dc, swing, loop, power, startup and stab1 simulate its
+extracted netlist (capacitance only).
+Run: `signoff sim signoff/knitpath.toml dc` with the layout key (all 26 runs, 2026-12-21, 68 min
+wall, sharing the machine with another run for half of it): all eight tt runs finished (four of
+eight had stopped before the wiring), both nominal runs with an error of 0; 5 of the 24 mismatch
+runs stopped (2 at ss_cold, 3 at ff_cold, the ff_cold ones at decisions and on the clock's rising
+edge), the 19 others gave 0 or 0.0039 FS. `signoff sim signoff/knitpath.toml loop` on the same
+netlist: no decision or x2 miss at the four corners.
+A side effect: the planted OTA fault (the PMOS cascode bias on a wrong net) is a patch to the
+OTA's schematic, which the extracted integ1 no longer reads, so its row is now ota2_gain: integ2's
+schematic OTA carries the fault there, 46.4 to 49.9 dB against 50 at the four corners (stab2 on a
+patched copy, 2026-12-21).
