@@ -17,6 +17,10 @@ Figures printed (`name = value`, one a line):
              summer_misses
     startup  cycles
 
+    and, when D holds ngspice's run.log, the run's cost a simulated clock period (the wave's
+    span over the median period of p1): points_per_cycle  iters_per_cycle  cpu_s_per_cycle, from the
+    deck's `rusage tranpoints traniter trantime`; a run.log without those three lines fails.
+
 Files written into D:
     bits.txt      dc, swing: one +1/-1 per line, line k+1 = cycle k, every complete cycle from
                   cycle 0 (the figures use cycles 32 on)
@@ -132,6 +136,35 @@ def post_startup(d: Path) -> list[tuple[str, float | int]]:
     return [("cycles", st.cycles)]
 
 
+RUSAGE = (("points_per_cycle", "Transient timepoints"), ("iters_per_cycle", "Transient iterations"),
+          ("cpu_s_per_cycle", "Transient analysis time"))
+
+
+def cost(d: Path, cols: tuple[str, ...]) -> list[tuple[str, float]]:
+    """The run's time points, Newton iterations and CPU seconds a simulated clock period."""
+    log = d / "run.log"
+    if not log.is_file():
+        return []
+    found = {}
+    for line in log.read_text(encoding="utf-8", errors="replace").splitlines():
+        key, eq, val = line.partition(" = ")
+        if eq and key.strip() in dict((v, k) for k, v in RUSAGE):
+            try:
+                found[key.strip()] = float(val.split()[0])
+            except (ValueError, IndexError):
+                raise PostError(f"{log}: unreadable line {line!r}") from None
+    missing = [v for _, v in RUSAGE if v not in found]
+    if missing:
+        raise PostError(f"{log}: no {', '.join(missing)} (the deck's rusage line)")
+    wave = read_wave(d / "wave.txt", cols)
+    span = float(wave["time"][-1] - wave["time"][0])
+    rises = m.edges(wave, "p1", True)
+    if rises.size < 2:
+        raise PostError("fewer than two p1 rising edges: no clock period")
+    periods = span / float(np.median(np.diff(rises)))
+    return [(name, found[label] / periods) for name, label in RUSAGE]
+
+
 KINDS = {"dc": post_dc, "swing": post_swing, "loop": post_loop, "startup": post_startup}
 
 
@@ -162,7 +195,8 @@ def main(argv=None) -> int:
             raise PostError(f"{d}: not a folder")
         for name in OUTPUTS:  # never leave an earlier run's files beside a failed one
             (d / name).unlink(missing_ok=True)
-        lines = [f"{name} = {fmt(val)}" for name, val in KINDS[args.kind](d)]
+        figs = KINDS[args.kind](d) + cost(d, COLUMNS[args.kind])
+        lines = [f"{name} = {fmt(val)}" for name, val in figs]
     except (WaveError, m.MeasureError, PostError, OSError) as exc:
         print(f"knitpath.post {args.kind}: FAIL: {exc}", file=sys.stderr)
         return 1

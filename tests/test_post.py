@@ -103,6 +103,39 @@ def test_dc(tmp_path, capsys, monkeypatch):
     assert [int(x) for x in lines] == b[RST:].tolist()
 
 
+RUSAGE_LOG = """No. of Data Rows : 86000
+Transient timepoints = 80000
+
+Transient iterations = 360000
+
+Transient analysis time = 1100.5
+"""
+
+
+def test_dc_cost_from_run_log(tmp_path, capsys, monkeypatch):
+    dc_wave(tmp_path)
+    (tmp_path / "run.log").write_text(RUSAGE_LOG)
+    monkeypatch.setenv("SIGNOFF_DCIN", "0.0625")
+    rc, out, err = run_main(capsys, "dc", "--dir", str(tmp_path))
+    assert rc == 0, err
+    figs = parse(out)
+    assert list(figs)[4:] == ["points_per_cycle", "iters_per_cycle", "cpu_s_per_cycle"]
+    wave = read_wave(tmp_path / "wave.txt")
+    periods = (wave["time"][-1] - wave["time"][0]) / 50e-9
+    assert float(figs["points_per_cycle"]) == pytest.approx(80000 / periods, rel=1e-6)
+    assert float(figs["iters_per_cycle"]) == pytest.approx(360000 / periods, rel=1e-6)
+    assert float(figs["cpu_s_per_cycle"]) == pytest.approx(1100.5 / periods, rel=1e-6)
+
+
+def test_run_log_without_rusage_fails(tmp_path, capsys, monkeypatch):
+    dc_wave(tmp_path)
+    (tmp_path / "run.log").write_text(RUSAGE_LOG.replace("Transient iterations = 360000", ""))
+    monkeypatch.setenv("SIGNOFF_DCIN", "0.0625")
+    rc, out, err = run_main(capsys, "dc", "--dir", str(tmp_path))
+    assert rc != 0 and out == ""
+    assert "Transient iterations" in err
+
+
 def test_dc_from_signoff_dir(tmp_path, capsys, monkeypatch):
     dc_wave(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

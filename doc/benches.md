@@ -10,7 +10,10 @@ wrote to its run folder and prints the rest.
 The modulator benches share `benches/modulator.inc`: the top cell, a supply ramp from 0 over
 100 ns with the references ramping beside it, the 10 uA bias current sourced from the supply,
 a 20 MHz clock from 50 ohm and a reset released in phi2 of the ninth clock. Every one starts
-from empty capacitors (`uic`), so no run depends on a transient operating point.
+from empty capacitors (`uic`), so no run depends on a transient operating point. Each ends with
+`rusage tranpoints traniter trantime`, and the post script of dc, swing, loop and startup divides
+those by the clock periods simulated: `points_per_cycle`, `iters_per_cycle` and `cpu_s_per_cycle`
+(CPU seconds) stand beside the bench's figures in each run's log.
 
 | bench | input | what it measures |
 |---|---|---|
