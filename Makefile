@@ -3,7 +3,7 @@
 CFG    ?= signoff/knitpath.toml
 CORNER ?= tt
 PYTHON ?= python3
-SIM_MINUTES = 12
+SIM_MINUTES = 15
 
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -34,7 +34,7 @@ layout-png: build/gds/integ1.gds
 # made the long runs stop far more often, so the elapsed time is shown against the estimate.
 sim: build/gds/integ1.gds
 	@echo "make sim: one 544-cycle run of the whole modulator as transistors at tt,"
-	@echo "about $(SIM_MINUTES) minutes on this machine (12.0 minutes measured on 2026-12-21)"
+	@echo "about $(SIM_MINUTES) minutes on this machine (15.5 measured on 2026-12-21, CI running beside it)"
 	@signoff sim $(CFG) dc --corner tt --at dcin=0.5 --samples 0 & pid=$$!; start=$$(date +%s); \
 	while kill -0 $$pid 2>/dev/null; do \
 	  sleep 60; kill -0 $$pid 2>/dev/null && \

@@ -46,13 +46,13 @@ checks named extracted ran while integ1's layout key stood in the modulator conf
      - ordinary operation, limits
      - Tian's double injection at the opp/xp tie, every load in place, DM and CM, both static phases
      - ``benches/stab1.sp``, ``benches/stab2.sp``; ``tests/test_stab.py``
-     - met at every corner on the schematic (README) and, for OTA1, on the extracted integ1: 82.2 to 85.5 deg (``signoff run signoff/integ1.toml``, 2026-12-21)
+     - met at every corner (README, stab1 on the extracted integ1 in the modulator configuration) and in ``signoff run signoff/integ1.toml``: 82.2 to 85.5 deg on the extracted integ1 (2026-12-21)
    * - DR6
      - reset by shorting Ci starves the PMOS input pair
      - limits
      - differential reset: outputs to vcm, virtual grounds to vcmi, CMFB preset, Ci never shorted
      - ``benches/startup.sp`` from empty capacitors
-     - startup row met at every corner (README)
+     - startup met at every corner with integ1's schematic; with integ1 extracted, met at tt and ff_cold, but the common modes stay 11 to 13 mV off at ss_hot and ss_cold (DR11)
    * - DR7
      - the DAC could act on the previous bit
      - budgets
@@ -82,7 +82,7 @@ checks named extracted ran while integ1's layout key stood in the modulator conf
      - limits
      - integ1 has its layout key in the modulator configuration, so every modulator bench runs its extracted netlist
      - every modulator row in CI
-     - with the comparator's and clock generator's estimated wiring, every modulator bench runs the extracted integ1 (2026-12-21): all tt dc runs finish, both nominal ones with error 0; the mismatch runs that stop are DR14. integ1 alone is signed off drawn and extracted (``signoff run signoff/integ1.toml``)
+     - with the comparator's and clock generator's estimated wiring, every modulator bench runs the extracted integ1 (CI run of 2026-12-21): dc_mean_typ, swing, loop, power and stab1 rows met; all tt dc runs finish, both nominal ones with error 0; the mismatch runs that stop are DR14. The startup row now misses at ss_hot and ss_cold (common modes 11.2 and 12.7 mV off against 10 mV; 8.6 mV on the schematic): **open**, in ``signoff/pending``. integ1 alone is signed off drawn and extracted (``signoff run signoff/integ1.toml``)
    * - DR12
      - the decimator's 19-bit output wraps at positive full scale
      - limits
@@ -112,4 +112,4 @@ checks named extracted ran while integ1's layout key stood in the modulator conf
      - limits
      - the boost PMOS's gate follows the capacitor's bottom plate; an NMOS joins that plate to vin as p1d rises
      - ``benches/bootsw.sp`` prints every device's worst abs(Vgs) and abs(Vgd); row bootsw_oxide
-     - static stress gone; 3 to 5 % above vdd during the p1d edges (1.053 vdd at ss_cold). **Open**, in ``signoff/pending``
+     - static stress gone; 4 to 7 % above vdd during the p1d edges with the clock generator's estimated wiring (1.067 vdd at ss_cold). **Open**, in ``signoff/pending``

@@ -462,3 +462,32 @@ A side effect: the planted OTA fault (the PMOS cascode bias on a wrong net) is a
 OTA's schematic, which the extracted integ1 no longer reads, so its row is now ota2_gain: integ2's
 schematic OTA carries the fault there, 46.4 to 49.9 dB against 50 at the four corners (stab2 on a
 patched copy, 2026-12-21).
+
+**The start-up row misses on the extracted integ1: the common modes sit 11 to 13 mV off.**
+Symptom: in the CI run of 2026-12-21 with integ1 extracted (commit b9a6008), the startup bench
+gave no figure at ss_hot and ss_cold: at the end of the 60-cycle record integ1's output common
+mode was 11.2 mV above vcm (ss_hot) and integ2's input common mode 12.7 mV above vcmi (ss_cold),
+against the 10 mV of the settled definition. tt (12.2 cycles) and ff_cold (1.2) were met.
+Cause, in part: these are static offsets, not slow settling (the last 20 cycles stay within
+1 mV of their end values). The margin was already thin on integ1's schematic: the same bench at
+ss_hot with the schematic integ1 and the new wiring gives 20.3 cycles, met, with integ1's output
+common mode 8.6 mV above vcm at the end (`signoff sim signoff/knitpath.toml startup --corner
+ss_hot` on a copy without the layout key, 2026-12-21). The extracted parasitics add about 2.6 mV.
+What sets the offset is not yet measured. An estimate from the circuit: the CMFB has no gain of
+its own, and the sinks' gates (cmc) settle wherever the OTA's currents balance, so the output
+common-mode error is (v_cmc - vbn)/k, with k about 0.5 the sense divider; a 5.6 mV difference
+between the bias branch's vbn and the gate voltage the sinks need at ss_hot would give the
+11.2 mV. The charge that the 1 um NMOS switches inject on cmc comes to under 1 mV there by the
+same kind of estimate.
+integ2's input common mode follows x1's common mode through its sampling capacitors. The routes
+to try: a bias branch that copies the sinks' own drain voltage, or a larger sense divider.
+Still open: the row startup is in signoff/pending. The fix belongs in the CMFB (its offset at
+the cause), not in the tolerance.
+
+**The oxide excess in the bootstrapped switch after the clock generator's wiring.**
+Run: `signoff sim signoff/knitpath.toml bootsw --corner C` after the estimated wiring went into
+the clock generator (2026-12-21): the worst abs(Vgs) or abs(Vgd) exceeds vdd by 43 mV tt, 72 mV
+ss_cold, 42 mV ss_hot and 83 mV ff_cold (48, 57, 39 and 54 mV before); Ron at most 185, 258, 272
+and 141 ohm. At ss_cold even the devices whose gate is on p1d or p1db (xm1, xm5, xm6, xm7)
+exceed vdd, by 10 to 25 mV, and the largest excess is on xm3 and xm2, across the boosted nodes.
+The row bootsw_oxide stays in signoff/pending.
