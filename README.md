@@ -69,7 +69,7 @@ netlist, 82.2 to 85.5 deg against 55 (area 19,812 um2).
 |---|---|---|---|---|---|---|---|
 | bitstream mean error, 512 cycles after 32 discarded, DC input dcin of FS, typical | at most 0.02 | 0 | FS | tt dcin=0.5 | 0 | 0 | met, integ1 extracted |
 | bitstream mean error, every corner with fixed-seed mismatch | at most 0.03 |  | FS |  |  |  | not measured |
-| first-integrator differential output, peak over 256 cycles of a -2 dBFS 78 kHz sine | at most 0.3 | 0.19619 | V | ss_hot | 0.19619 | 0.19619 | met, integ1 extracted (1 of 4 corners finished when written) |
+| first-integrator differential output, peak over 256 cycles of a -2 dBFS 78 kHz sine | at most 0.3 | 0.21102 | V | tt | 0.19381 | 0.21102 | met, integ1 extracted (3 of 4 corners finished when written) |
 | first OTA, differential loop phase margin with its integrator load | at least 55 | 82.147 | deg | ff_cold | 82.147 | 85.499 | met, integ1 extracted |
 | first OTA, DC gain with its integrator load | at least 50 | 59.867 | dB | ss_hot | 59.867 | 71.21 | met, integ1 extracted |
 | first OTA, common-mode (switched-capacitor CMFB) loop phase margin | at least 55 | 83.931 | deg | ff_cold | 83.931 | 93.706 | met, integ1 extracted |
@@ -77,7 +77,7 @@ netlist, 82.2 to 85.5 deg against 55 (area 19,812 um2).
 | second OTA, DC gain with its integrator load | at least 50 | 66.272 | dB | ss_hot | 66.272 | 73.416 | met on the schematic |
 | second OTA, common-mode (switched-capacitor CMFB) loop phase margin | at least 55 | 74.315 | deg | ff_cold | 74.315 | 75.67 | met on the schematic |
 | clock cycles from the supply reaching 90% until the modulator is settled, within the 32 discarded cycles | at most 32 | 12.244 | cycles | tt | 1.2285 | 12.244 | **missed** at ss_hot and ss_cold (common modes not settled, no figure); met at tt and ff_cold, integ1 extracted |
-| total power from the supply, bias current included, modulator running | at most 1.6 |  | mW |  |  |  | not finished when this table was written |
+| total power from the supply, bias current included, modulator running | at most 1.6 | 0.63163 | mW | tt | 0.63163 | 0.63163 | met, integ1 extracted |
 | model SNDR at -3 dBFS, thermal part estimated from .noise | at least 70 |  | dB |  |  |  | not measured |
 | model SFDR at -3 dBFS | at least 78 |  | dBc |  |  |  | not measured |
 | model SNDR at -3 dBFS, stretch | at least 74 |  | dB |  |  |  | not measured (stretch) |
@@ -92,14 +92,15 @@ netlist, 82.2 to 85.5 deg against 55 (area 19,812 um2).
 | hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | setup slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| loop bench: decisions against sign(u + 8 x1 + 8 x2) from the held states, outside the band | at most 0 | 0 | decisions | tt | 0 | 0 | met, integ1 extracted (1 of 4 corners finished when written) |
-| loop bench: second-integrator steps off a2 x1 by more than the band | at most 0 | 0 | cycles | tt | 0 | 0 | met, integ1 extracted (1 of 4 corners finished when written) |
-| swing bench: decisions against sign(u + 8 x1 + 8 x2) from the held states, outside the band | at most 0 | 0 | decisions | ss_hot | 0 | 0 | met, integ1 extracted (1 of 4 corners finished when written) |
-| swing bench: second-integrator steps off a2 x1 by more than the band | at most 0 | 0 | cycles | ss_hot | 0 | 0 | met, integ1 extracted (1 of 4 corners finished when written) |
-| bootstrapped switch: largest abs(Vgs) or abs(Vgd) of any device over 0.35-0.85 V, against vdd | at most 1 | 1.0361 | x vdd | tt | 1.0361 | 1.0361 | missed on the schematic (1 of 4 corners finished when written) |
+| loop bench: decisions against sign(u + 8 x1 + 8 x2) from the held states, outside the band | at most 0 | 0 | decisions | tt | 0 | 0 | met, integ1 extracted |
+| loop bench: second-integrator steps off a2 x1 by more than the band | at most 0 | 0 | cycles | tt | 0 | 0 | met, integ1 extracted |
+| swing bench: decisions against sign(u + 8 x1 + 8 x2) from the held states, outside the band | at most 0 | 0 | decisions | tt | 0 | 0 | met, integ1 extracted (3 of 4 corners finished when written) |
+| swing bench: second-integrator steps off a2 x1 by more than the band | at most 0 | 0 | cycles | tt | 0 | 0 | met, integ1 extracted (3 of 4 corners finished when written) |
+| bootstrapped switch: largest abs(Vgs) or abs(Vgd) of any device over 0.35-0.85 V, against vdd | at most 1 | 1.0668 | x vdd | ss_cold | 1.0361 | 1.0668 | missed on the schematic |
 
-Margins to the limits: the phase margins 23 to 27 deg above 55 on both OTAs, the DC gains 9.9
-and 16.3 dB above 50. The typical DC row holds both inputs (dcin = 0.5 and -0.25, error 0 at
+Margins to the limits: the held swing 0.089 V under 0.3 V (0.211 V at tt; ff_cold had not
+finished when this was written), the phase margins 23 to 27 deg above 55 on both OTAs, the DC
+gains 9.9 and 16.3 dB above 50, power 0.63 mW, 0.97 mW under 1.6 mW. The typical DC row holds both inputs (dcin = 0.5 and -0.25, error 0 at
 each). Of the 24 mismatch runs, 19 finished with an error of 0 or 0.0039 FS (one output bit in
 512) against 0.03, and 5 stopped (2 at ss_cold, 3 at ff_cold; `signoff/pending`). Start-up is
 met at tt (12.2 cycles) and ff_cold (1.2); at ss_hot and ss_cold the common modes end 11.2 and
@@ -110,8 +111,8 @@ missing Ci1 unit by LVS.
 
 ![x1 over the swing window at tt](doc/plots/swing_tt.png)
 
-Generated by `python3 -m knitpath.plots swing RUN_DIR doc/plots/swing_tt.png` from that CI run's
-swing run at tt.
+Generated by `python3 -m knitpath.plots swing RUN_DIR doc/plots/swing_tt.png` from the swing run
+at tt of the CI run of aef74e0 (integ1 extracted): held peak 0.211 V, continuous peak 0.335 V.
 
 ### Crossings
 
