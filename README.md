@@ -55,13 +55,14 @@ not built into the product yet.
 ## Results
 
 From the CI run of 2026-12-21 on a clean clone of commit aef74e0 (`bash .ci/run`, `signoff run
-signoff/knitpath.toml`, every corner), read from its run folders. The rows whose benches hold
+signoff/knitpath.toml`, every corner): `SIGNOFF OPEN knitpath (not signed off)`, every failure a
+row of `signoff/pending`, in 4934 s. The rows whose benches hold
 integ1 (dc, swing, loop, power, startup, stab1) simulated its **extracted** netlist; the second
 OTA's rows and the bootstrapped switch's row come from **schematics** only; every other block is
-a schematic in every row. The CI run before it, of commit b9a6008 (the same circuits and
-benches, with the start-up row not yet in `signoff/pending`), ended `SIGNOFF FAIL knitpath` on
-that row alone; every other failure was a pending row, and rows whose part is not built yet (the
-model, the decimator, its flow) read as not measured. Both runs gave `SIGNOFF PASS integ1` for
+a schematic in every row. Rows whose part is not built yet (the model, the decimator, its flow)
+read as not measured. The CI run before it, of commit b9a6008 (the same circuits and benches,
+with the start-up row not yet in `signoff/pending`), ended `SIGNOFF FAIL knitpath` on that row
+alone. Both runs gave `SIGNOFF PASS integ1` for
 the drawn first integrator: zero DRC errors, an LVS match and its phase margin on the extracted
 netlist, 82.2 to 85.5 deg against 55 (area 19,812 um2).
 
@@ -69,7 +70,7 @@ netlist, 82.2 to 85.5 deg against 55 (area 19,812 um2).
 |---|---|---|---|---|---|---|---|
 | bitstream mean error, 512 cycles after 32 discarded, DC input dcin of FS, typical | at most 0.02 | 0 | FS | tt dcin=0.5 | 0 | 0 | met, integ1 extracted |
 | bitstream mean error, every corner with fixed-seed mismatch | at most 0.03 |  | FS |  |  |  | not measured |
-| first-integrator differential output, peak over 256 cycles of a -2 dBFS 78 kHz sine | at most 0.3 | 0.21102 | V | tt | 0.19381 | 0.21102 | met, integ1 extracted (3 of 4 corners finished when written) |
+| first-integrator differential output, peak over 256 cycles of a -2 dBFS 78 kHz sine | at most 0.3 | 0.21114 | V | ff_cold | 0.19381 | 0.21114 | met, integ1 extracted |
 | first OTA, differential loop phase margin with its integrator load | at least 55 | 82.147 | deg | ff_cold | 82.147 | 85.499 | met, integ1 extracted |
 | first OTA, DC gain with its integrator load | at least 50 | 59.867 | dB | ss_hot | 59.867 | 71.21 | met, integ1 extracted |
 | first OTA, common-mode (switched-capacitor CMFB) loop phase margin | at least 55 | 83.931 | deg | ff_cold | 83.931 | 93.706 | met, integ1 extracted |
@@ -94,18 +95,18 @@ netlist, 82.2 to 85.5 deg against 55 (area 19,812 um2).
 | hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | loop bench: decisions against sign(u + 8 x1 + 8 x2) from the held states, outside the band | at most 0 | 0 | decisions | tt | 0 | 0 | met, integ1 extracted |
 | loop bench: second-integrator steps off a2 x1 by more than the band | at most 0 | 0 | cycles | tt | 0 | 0 | met, integ1 extracted |
-| swing bench: decisions against sign(u + 8 x1 + 8 x2) from the held states, outside the band | at most 0 | 0 | decisions | tt | 0 | 0 | met, integ1 extracted (3 of 4 corners finished when written) |
-| swing bench: second-integrator steps off a2 x1 by more than the band | at most 0 | 0 | cycles | tt | 0 | 0 | met, integ1 extracted (3 of 4 corners finished when written) |
+| swing bench: decisions against sign(u + 8 x1 + 8 x2) from the held states, outside the band | at most 0 | 0 | decisions | tt | 0 | 0 | met, integ1 extracted |
+| swing bench: second-integrator steps off a2 x1 by more than the band | at most 0 | 0 | cycles | tt | 0 | 0 | met, integ1 extracted |
 | bootstrapped switch: largest abs(Vgs) or abs(Vgd) of any device over 0.35-0.85 V, against vdd | at most 1 | 1.0668 | x vdd | ss_cold | 1.0361 | 1.0668 | missed on the schematic |
 
-Margins to the limits: the held swing 0.089 V under 0.3 V (0.211 V at tt; ff_cold had not
-finished when this was written), the phase margins 23 to 27 deg above 55 on both OTAs, the DC
+Margins to the limits: the held swing 0.089 V under 0.3 V (0.211 V at ff_cold and tt), the
+phase margins 23 to 27 deg above 55 on both OTAs, the DC
 gains 9.9 and 16.3 dB above 50, power 0.63 mW, 0.97 mW under 1.6 mW. The typical DC row holds both inputs (dcin = 0.5 and -0.25, error 0 at
 each). Of the 24 mismatch runs, 19 finished with an error of 0 or 0.0039 FS (one output bit in
 512) against 0.03, and 5 stopped (2 at ss_cold, 3 at ff_cold; `signoff/pending`). Start-up is
 met at tt (12.2 cycles) and ff_cold (1.2); at ss_hot and ss_cold the common modes end 11.2 and
 12.7 mV from their targets, outside the 10 mV of the settled definition, so no figure is given
-there (`signoff/pending`). The planted faults were caught in the CI run of b9a6008: the OTA's
+there (`signoff/pending`). The planted faults were caught: the OTA's
 cascode bias on a wrong net by ota2_gain, the open x2 switch of the summer by loop_misses, the
 missing Ci1 unit by LVS.
 
@@ -167,11 +168,10 @@ only failures stand in `signoff/pending` ends SIGNOFF OPEN: it is not signed off
 
 `.ci/run` installs what it uses (a Python virtual environment from `requirements.txt`), runs
 `make test`, `make build`, then `signoff run` whole on each configuration in `signoff/` (integ1,
-then the modulator), and prints `signoff/pending`. Its wall time for commit b9a6008 (the
-same circuits and benches as the run above) was 5393 s (90 minutes) on this 8-core machine,
-inside the 95-minute target and above the 30-minute aim; the swing bench at ff_cold on the
-extracted integ1 ends last. That run ended SIGNOFF FAIL on the start-up row alone, which now
-stands in `signoff/pending`. The 544-cycle dc
+then the modulator), and prints `signoff/pending`. Its wall time in the run above was 4934 s
+(82 minutes) on this 8-core machine, inside the 95-minute target and above the 30-minute aim;
+the swing bench at ff_cold on the extracted integ1 ends last. The run of commit b9a6008 before
+it took 5393 s, with make sim running beside it for its last minutes. The 544-cycle dc
 runs take 16 to 19 minutes of CPU each at reltol 2e-3 with eight on the machine (640 to 700
 Newton iterations a cycle). Every long run
 logs its time points, Newton iterations and CPU time (`rusage`) in its run folder, and the post
