@@ -100,7 +100,7 @@ netlist, 82.2 to 85.5 deg against 55 (area 19,812 um2).
 | bootstrapped switch: largest abs(Vgs) or abs(Vgd) of any device over 0.35-0.85 V, against vdd | at most 1 | 1.0668 | x vdd | ss_cold | 1.0361 | 1.0668 | missed on the schematic |
 
 Margins to the limits: the held swing 0.089 V under 0.3 V (0.211 V at ff_cold and tt), the
-phase margins 23 to 27 deg above 55 on both OTAs, the DC
+phase margins 19 to 27 deg above 55 on both OTAs, the DC
 gains 9.9 and 16.3 dB above 50, power 0.63 mW, 0.97 mW under 1.6 mW. The typical DC row holds both inputs (dcin = 0.5 and -0.25, error 0 at
 each). Of the 24 mismatch runs, 19 finished with an error of 0 or 0.0039 FS (one output bit in
 512) against 0.03, and 5 stopped (2 at ss_cold, 3 at ff_cold; `signoff/pending`). Start-up is
