@@ -89,9 +89,8 @@ def write_loop(path: Path, chk: m.Loop) -> None:
     path.write_text("".join(lines), encoding="ascii")
 
 
-def post_dc(d: Path) -> list[tuple[str, float | int]]:
+def post_dc(d: Path, wave) -> list[tuple[str, float | int]]:
     dcin = dcin_from_env()
-    wave = read_wave(d / "wave.txt", COLUMNS["dc"])
     cyc = m.cycles_after_reset(wave)
     m.need_cycles(cyc, m.DISCARD + m.N_DC, "dc")
     b = m.bits(wave, cyc)
@@ -102,8 +101,7 @@ def post_dc(d: Path) -> list[tuple[str, float | int]]:
             ("x1_final_v", x1_final)]
 
 
-def post_swing(d: Path) -> list[tuple[str, float | int]]:
-    wave = read_wave(d / "wave.txt", COLUMNS["swing"])
+def post_swing(d: Path, wave) -> list[tuple[str, float | int]]:
     cyc = m.cycles_after_reset(wave)
     m.need_cycles(cyc, m.DISCARD + m.N_SWING, "swing")
     s1 = m.swing(wave, cyc, "x1", m.DISCARD, m.N_SWING)
@@ -117,8 +115,7 @@ def post_swing(d: Path) -> list[tuple[str, float | int]]:
             ("x2_peak_v", s2.held_peak), ("cycles", m.N_SWING), *m.loop_figures(chk)]
 
 
-def post_loop(d: Path) -> list[tuple[str, float | int]]:
-    wave = read_wave(d / "wave.txt", COLUMNS["loop"])
+def post_loop(d: Path, wave) -> list[tuple[str, float | int]]:
     cyc = m.cycles_after_reset(wave)
     m.need_cycles(cyc, m.LOOP_FIRST + m.N_LOOP, "loop")
     chk = m.loop_check(wave, cyc)
@@ -130,8 +127,7 @@ def post_loop(d: Path) -> list[tuple[str, float | int]]:
             ("summer_misses", dec.summer_misses)]
 
 
-def post_startup(d: Path) -> list[tuple[str, float | int]]:
-    wave = read_wave(d / "wave.txt", COLUMNS["startup"])
+def post_startup(d: Path, wave) -> list[tuple[str, float | int]]:
     st = m.startup(wave)
     return [("cycles", st.cycles)]
 
@@ -140,15 +136,16 @@ RUSAGE = (("points_per_cycle", "Transient timepoints"), ("iters_per_cycle", "Tra
           ("cpu_s_per_cycle", "Transient analysis time"))
 
 
-def cost(d: Path, cols: tuple[str, ...]) -> list[tuple[str, float]]:
+def cost(d: Path, wave) -> list[tuple[str, float]]:
     """The run's time points, Newton iterations and CPU seconds a simulated clock period."""
     log = d / "run.log"
     if not log.is_file():
         return []
+    labels = {label for _, label in RUSAGE}
     found = {}
     for line in log.read_text(encoding="utf-8", errors="replace").splitlines():
         key, eq, val = line.partition(" = ")
-        if eq and key.strip() in dict((v, k) for k, v in RUSAGE):
+        if eq and key.strip() in labels:
             try:
                 found[key.strip()] = float(val.split()[0])
             except (ValueError, IndexError):
@@ -156,7 +153,6 @@ def cost(d: Path, cols: tuple[str, ...]) -> list[tuple[str, float]]:
     missing = [v for _, v in RUSAGE if v not in found]
     if missing:
         raise PostError(f"{log}: no {', '.join(missing)} (the deck's rusage line)")
-    wave = read_wave(d / "wave.txt", cols)
     span = float(wave["time"][-1] - wave["time"][0])
     rises = m.edges(wave, "p1", True)
     if rises.size < 2:
@@ -195,7 +191,8 @@ def main(argv=None) -> int:
             raise PostError(f"{d}: not a folder")
         for name in OUTPUTS:  # never leave an earlier run's files beside a failed one
             (d / name).unlink(missing_ok=True)
-        figs = KINDS[args.kind](d) + cost(d, COLUMNS[args.kind])
+        wave = read_wave(d / "wave.txt", COLUMNS[args.kind])
+        figs = KINDS[args.kind](d, wave) + cost(d, wave)
         lines = [f"{name} = {fmt(val)}" for name, val in figs]
     except (WaveError, m.MeasureError, PostError, OSError) as exc:
         print(f"knitpath.post {args.kind}: FAIL: {exc}", file=sys.stderr)
