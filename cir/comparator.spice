@@ -72,7 +72,7 @@ xgn p2d ql dacnb vdd vss cmp_nand2 wn=1.5u wp=1.5u
 xin dacnb dacn vdd vss cmp_inv wn=1u wp=2u
 
 * estimated wiring, block not drawn
-* latch nodes, ~15 um of Metal1/2 at ~0.1 fF/um
+* latch nodes, 10 to 20 um of Metal1/2 at ~0.1 fF/um (fp and fm also reach the output inverters)
 cwxp xp vss 1f
 cwxm xm vss 1f
 cwfp fp vss 2f
@@ -80,7 +80,7 @@ cwfm fm vss 2f
 * decided signals run to three gates each
 cwhi hi vss 2f
 cwlo lo vss 2f
-* latch and select nodes
+* latch and select nodes, ~10 um each
 cwq q vss 1f
 cwqb qb vss 1f
 cwqh qh vss 1f
