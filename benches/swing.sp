@@ -1,7 +1,7 @@
 knitpath swing bench: held and continuous x1 swing and the loop check, -2 dBFS sine at fs/256
 .include benches/modulator.inc
-* reltol 1e-4: no run of the modulator has stopped at this setting; at 2e-3 the comparator's
-* regeneration can stop one
+* reltol 1e-4: no run of the modulator has stopped at this setting; at 1e-3 and 2e-3 the ff_cold
+* run stops with "timestep too small" at the comparator's regeneration
 .option method=gear reltol=1e-4 klu
 
 * 0.397 V peak differential from 50 ohm per side, zero phase at the reset release (600 ns)

@@ -377,7 +377,8 @@ each side's NMOS sinks; cascodes and boost devices add about 1.1 uV. The phi2 no
 124 uV from the switches (DAC gates 112 uV, p2 switch 51 uV, about kT/C on Cs1) and 112 uV from
 the OTA, whose sinks and top sources sit at gm/Id near 10 because the 1.08 V headroom allows no
 more overdrive.
-Fix, in design and not yet in the product (branch wt-noise, schematic only): OTA1 chopped at
+Fix, in design and not yet in the product (schematic only, on a branch that is not in the
+repository, so the figures below are its record): OTA1 chopped at
 fs/2 with three choppers of 20 um switches (at the input gates, at the folding nodes below the
 sinks, and at the top sources' drains), toggled 1.3 to 4 ns after p1 rises by a static
 master-slave flip-flop inside integ1 built from p1, p2 and rst, a 120/0.3 um input pair in weak
@@ -388,13 +389,13 @@ flip-flop is static. On the schematic at the four corners: in band 21.7 to 27.5 
 2.0 uV, phi2 135 to 172 uV (above 150 at tt, ss_hot and ff_cold); stab1 phase margin 77.6 to
 81.2 deg; the swing run took 11 % more Newton iterations a cycle. Halving the DAC switches cut
 7 uV of phi2 noise but the phi2 phase margin to 57 deg at ss_hot, and was reverted.
-A layout with the chopper (branch wt-chop, not merged) passes `signoff run signoff/integ1.toml`
+A layout with the chopper (on a second branch, also not in the repository) passed `signoff run signoff/integ1.toml`
 (DRC, LVS, extracted phase margin 75.8 to 79.0 deg) at 26,528 um2, over the 0.02 mm2 estimate;
 its flip-flop needs a `.nodeset` in the stability bench to find the operating point, and noise1
 on that extracted netlist gives 25.1 uV in band at tt and 26.2 uV at ss_hot.
 Still open: the chopped integ1 is not yet in the product, and its modulator runs (dc, swing, loop)
 are not done; the phi2 target needs more OTA1 current or another topology.
-Runs: `signoff sim signoff/knitpath.toml noise1|stab1|step1|swing --corner C` on that branch.
+Runs: `signoff sim signoff/knitpath.toml noise1|stab1|step1|swing --corner C` on those branches.
 
 ## Summer and the loop check (2026-12-21)
 
@@ -491,3 +492,81 @@ ss_cold, 42 mV ss_hot and 83 mV ff_cold (48, 57, 39 and 54 mV before); Ron at mo
 and 141 ohm. At ss_cold even the devices whose gate is on p1d or p1db (xm1, xm5, xm6, xm7)
 exceed vdd, by 10 to 25 mV, and the largest excess is on xm3 and xm2, across the boosted nodes.
 The row bootsw_oxide stays in signoff/pending.
+
+## Room in CI (2026-12-21)
+
+The CI run of commit df3ad91 took 82 minutes on the machine that landed it and 125 minutes on a
+clean clone on another machine of the same kind, past CI's 120. Its runs spent about 870 CPU
+minutes: dc 594, swing 144, loop 41 and the planted summer fault's rerun of it 41, startup 31,
+power 15. The four swing runs started after the dc runs and the last one ran alone at the end.
+The runs below are `signoff sim signoff/knitpath.toml BENCH` at the four corners in scratch
+worktrees of df3ad91 with one change each, integ1 extracted. Up to 16 runs shared the eight cores,
+which inflated their CPU seconds by up to three times (the same loop run took 4.9 CPU s a cycle
+alone and 8.8 to 14 beside the others), so Newton iterations a cycle are the figures compared.
+
+**loop, startup and power at the dc bench's options.**
+Run at gear, reltol 2e-3 and KLU against the landed reltol 1e-4, same circuit, every corner:
+
+| bench | reltol 2e-3 | reltol 1e-4 |
+|---|---|---|
+| loop, tt / ss_hot / ss_cold / ff_cold | no stop, no decision or x2 miss; x2 steps within 0.11 / 0.76 / 0.91 / 0.11 mV of a2 x1 and x1 steps within 1.1 / 2.2 / 2.0 / 1.5 mV of 0.25 (u - v); 639 to 661 iterations a cycle | no miss; x2 within 0.08 / 0.22 / 0.54 / 0.10 mV, x1 within 1.2 / 0.76 / 0.67 / 1.5 mV; 1758 to 1836 iterations a cycle |
+| startup | no stop; tt 12.244 cycles, ff_cold 1.2285; ss_hot and ss_cold not settled, 11.3 and 12.8 mV off at the end; 637 and 643 iterations a cycle at tt and ff_cold | the CI run of aef74e0: tt 12.244, ff_cold 1.2285, ss_hot and ss_cold 11.2 and 12.7 mV off |
+| power, tt (the row's only corner) | 0.63145 mW | 0.63163 mW |
+
+Fix: the three benches take gear, reltol 2e-3 and KLU. The x2 errors stay inside the loop check's
+2 mV band at every corner. Note that the x1 steps at reltol 2e-3 are up to 2.2 mV from
+0.25 (u - v) at ss_hot, against 0.76 mV at 1e-4: a band on the x1 steps must allow that, or the
+loop bench goes back to 1e-4.
+
+**swing keeps reltol 1e-4.**
+At reltol 1e-3 the runs at tt, ss_hot and ss_cold finished with no miss (held x1 peaks 0.179,
+0.214 and 0.196 V, against 0.194 to 0.211 V at 1e-4 in the CI run of aef74e0; 844 to 861
+iterations a cycle against about 1840), and the ff_cold run stopped with "timestep too small" at
+9.75 us, as it had at 2e-3 in the review. The spread of the held peak under a 1 ps shift of the
+input's phase was not measured, because no setting other than 1e-4 ran at every corner.
+
+**Truncation tolerance 14 on the dc bench: not taken.**
+The 26 dc runs at trtol 14 (with the clock generator cut of the next note): the first nine runs
+to end had all stopped, six at tt (one of them the nominal dcin = 0.5 run, at 4.2 us) and three
+at ss_hot, between 1.1 and 23.4 us, at decisions and on clock edges; the sweep was ended there.
+The eight tt runs cut to 5.1 us (about 90 cycles) separate the two changes: on the landed circuit
+none stops at trtol 7 (64,100 to 67,000 iterations, 14,400 to 14,800 time points) and one of
+eight stops at trtol 14 (tt, dcin = -0.25, sample 3, at 4.78 us; the others 59,600 to 66,200
+iterations and 9,600 to 10,000 points). trtol 14 cuts a third of the time points but only about
+4 % of the iterations, which set the cost, and it adds stops.
+
+**Fewer devices in the clock generator: tried, not kept.**
+Cut: the two feedback delay cells (two long-channel inverters each) became one inverter on
+16 fF fed from p1db and p2db, and the comparator clock's NOR, NAND and inverter became one NOR3 of
+the buffered clock, p2d and rst: 62 to 54 MOS. A single inverter in place of the delayed phases'
+cells was tried as well, fed from p1b and p2b, but it tied p1d's delay to p1b's load: in the
+comparator bench the comparator clock then led p1d's fall by only 0.95 ns at ss_cold (1.22 ns
+before), less than a 1 mV decision, so that cell was left as it was.
+The cut passed its block benches: non-overlap 0.69 to 1.83 ns, p1 to p1d 0.38 ns at ff_cold,
+p1d's fall at most 140 ps, clkc low through phi1; in the comparator bench the gap from the
+comparator clock to p1d's fall was 1.222 ns at ss_cold (1.220 before), with decisions of 1.13 and
+1.76 ns at 1 mV and 10 uV and no sign, dout or select error at any corner.
+But the eight 5.1 us tt dc runs stopped once (tt, dcin = -0.25, sample 2, at a decision at
+1.23 us), where none of the landed circuit's eight tt runs stops in 27.85 us, for 2 % fewer
+devices and 3 % fewer iterations. Any change to the comparator's or the clock's timing moves
+every trajectory and so the stops, and the stops may only improve, so the cut was not kept.
+The comparator's 57 MOS are each needed: the StrongARM (11), the skewed decided inverters that
+isolate it from the latches (4), the output latch and its buffer (10) that hold dout for the whole
+cycle, the DAC latches (16) and their clear gate (4) that hold the decision after the StrongARM
+resets in phi2, and the four select gates (12).
+Runs: `signoff sim signoff/knitpath.toml clk|comp` at the four corners and `dc --corner tt` with
+the tran cut to 5.1 us, scratch worktrees, 2026-12-21.
+
+**The extracted integ1 is the largest count of devices.**
+Magic extracts every finger of a PCell as a device of its own: the extracted integ1 has 148 MOS,
+10 of them dummies, against 56 instances in its schematic, so the modulator runs about 372 MOS of
+which 92 are integ1's extra fingers. The loop bench at tt took 2.76 ms a Newton iteration with the
+extracted integ1 and 2.04 ms with its schematic (1766 and 1802 iterations a cycle, reltol 1e-4,
+two runs side by side). Drawing the OTA with fewer, wider fingers would cut about a fifth of
+every modulator run; it redraws integ1 and moves every trajectory, so it comes with the OTA's
+bias change for the start-up row, which redraws integ1 anyway.
+
+**Bench order.**
+signoff hands the runs to its workers in the configuration's order, and the swing runs (the
+longest, about 300 cycles at reltol 1e-4) came after the 26 dc runs. swing is now first, then dc,
+power, loop and startup, then the short benches.
