@@ -484,6 +484,22 @@ integ2's input common mode follows x1's common mode through its sampling capacit
 to try: a bias branch that copies the sinks' own drain voltage, or a larger sense divider.
 Still open: the row startup is in signoff/pending. The fix belongs in the CMFB (its offset at
 the cause), not in the tolerance.
+Measured since, on a scratch copy (OTA operating points with an ideal common-mode servo, and the
+startup bench with integ1 redrawn, 2026-12-21; none of it is in the product yet). The estimate
+above is off by the divider: the refresh capacitors hold vcm - vbn, so the output common mode
+settles at vcm + (cmc - vbn) at full weight, and cmc - vbn was +3.7, +7.3, -1.6 and +0.4 mV
+(tt, ss_hot, ss_cold, ff_cold). At ss_cold the CMFB's n 1 um / p 2 um gates also left the
+refresh capacitors' bottom plates 15 to 40 mV short of x1 at the end of each phase, so the error
+followed the signal. A replica of one OTA half at a sixth of its current (a top-source unit under
+a cascode, a tail unit into a split input finger, one sink finger with its drain held at the
+folded node by a copy of the regulated cascode) set vbn within 0.18 mV of the balancing cmc at
+every corner, and n 2 um / p 4 um gates with 0.5 um switches on the cmc side settled the
+refresh. Shorting Cs2's bottom plates to each other in phi2 alone put integ2's input common mode
+30 to 35 mV off at every corner, because the switches' charge then lands on about 20 fF; 0.25 pF
+from each plate to vss held it. With all of it, start-up took 1.24, 1.27 and 1.26 cycles at tt,
+ss_hot and ss_cold, every common mode within 4.2 mV, at 0.66 mW, but the ff_cold startup run
+stopped with "timestep too small" on a clock edge at 2.5 us (1.3 us at reltol 1e-4), so the row
+would still have no figure at ff_cold.
 
 **The oxide excess in the bootstrapped switch after the clock generator's wiring.**
 Run: `signoff sim signoff/knitpath.toml bootsw --corner C` after the estimated wiring went into
@@ -562,9 +578,15 @@ Magic extracts every finger of a PCell as a device of its own: the extracted int
 10 of them dummies, against 56 instances in its schematic, so the modulator runs about 372 MOS of
 which 92 are integ1's extra fingers. The loop bench at tt took 2.76 ms a Newton iteration with the
 extracted integ1 and 2.04 ms with its schematic (1766 and 1802 iterations a cycle, reltol 1e-4,
-two runs side by side). Drawing the OTA with fewer, wider fingers would cut about a fifth of
-every modulator run; it redraws integ1 and moves every trajectory, so it comes with the OTA's
-bias change for the start-up row, which redraws integ1 anyway.
+two runs side by side). Fewer, wider fingers can cut only part of it, because the kit's sg13_lv
+models are fitted for fingers of 0.15 to 10 um: in an operating-point deck at equal bias a 20 um
+PMOS finger carried 0.78 times the current per um of a 10 um finger and a 30 um finger 0.23 times,
+so the PMOS mirror units (10 um) can't widen, and NMOS fingers of 8 um carried 1.17 times the
+current per um of 4 um ones, so every current ratio keeps equal fingers. A redrawn integ1 with the
+input pair, sinks and cascodes at wider fingers inside that range (scratch, with the OTA's bias
+change for the start-up row) extracted to 123 MOS and took 5 % less time a Newton iteration (loop
+bench at tt, 2.66 against 2.81 ms, two runs side by side on a quiet machine). It is not in this
+change, because it moves every trajectory of the modulator and comes with that bias change.
 
 **Bench order.**
 signoff hands the runs to its workers in the configuration's order, and the swing runs (the
