@@ -1,7 +1,8 @@
 knitpath swing bench: held and continuous x1 swing and the loop check, -2 dBFS sine at fs/256
 .include benches/modulator.inc
-* reltol 1e-4: no run of the modulator has stopped at this setting; at 1e-3 and 2e-3 the ff_cold
-* run stops with "timestep too small" at the comparator's regeneration
+* reltol 1e-4: at 5e-4 to 2e-3 the ff_cold run stops on a clock edge, and at 3e-4 the held peaks
+* fall outside the landed runs' spread (design notes). Even here the ff_cold run stops on a clock
+* edge if the input's phase moves by 5 ps.
 .option method=gear reltol=1e-4 klu
 
 * 0.397 V peak differential from 50 ohm per side, zero phase at the reset release (600 ns)

@@ -389,10 +389,11 @@ flip-flop is static. On the schematic at the four corners: in band 21.7 to 27.5 
 2.0 uV, phi2 135 to 172 uV (above 150 at tt, ss_hot and ff_cold); stab1 phase margin 77.6 to
 81.2 deg; the swing run took 11 % more Newton iterations a cycle. Halving the DAC switches cut
 7 uV of phi2 noise but the phi2 phase margin to 57 deg at ss_hot, and was reverted.
-A layout with the chopper (on a second branch, also not in the repository) passed `signoff run signoff/integ1.toml`
-(DRC, LVS, extracted phase margin 75.8 to 79.0 deg) at 26,528 um2, over the 0.02 mm2 estimate;
-its flip-flop needs a `.nodeset` in the stability bench to find the operating point, and noise1
-on that extracted netlist gives 25.1 uV in band at tt and 26.2 uV at ss_hot.
+A layout with the chopper (on a second branch, also not in the repository) passed
+`signoff run signoff/integ1.toml` (DRC, LVS, extracted phase margin 75.8 to 79.0 deg) at
+26,528 um2, over the 0.02 mm2 estimate; its flip-flop needed a `.nodeset` in the stability bench
+to find the operating point, and noise1 on that extracted netlist gave 25.1 uV in band at tt and
+26.2 uV at ss_hot.
 Still open: the chopped integ1 is not yet in the product, and its modulator runs (dc, swing, loop)
 are not done; the phi2 target needs more OTA1 current or another topology.
 Runs: `signoff sim signoff/knitpath.toml noise1|stab1|step1|swing --corner C` on those branches.
@@ -535,11 +536,19 @@ Fix: the three benches take gear, reltol 2e-3 and KLU. The x2 errors stay inside
 loop bench goes back to 1e-4.
 
 **swing keeps reltol 1e-4.**
-At reltol 1e-3 the runs at tt, ss_hot and ss_cold finished with no miss (held x1 peaks 0.179,
-0.214 and 0.196 V, against 0.194 to 0.211 V at 1e-4 in the CI run of aef74e0; 844 to 861
-iterations a cycle against about 1840), and the ff_cold run stopped with "timestep too small" at
-9.75 us, as it had at 2e-3 in the review. The spread of the held peak under a 1 ps shift of the
-input's phase was not measured, because no setting other than 1e-4 ran at every corner.
+At reltol 1e-3, 5e-4 and 2e-3 (the last with a breakpoint every 100 ps through the decision window,
+on a source of its own, or through it and the first 1.5 ns after the clock's rising edge) the
+ff_cold run stopped with "timestep too small" exactly on a rising clock edge, at 9.75, 12.9, 2.15
+and 7.0 us; at 1e-3 the other three corners finished with no miss (held peaks 0.179, 0.214 and
+0.196 V at tt, ss_hot and ss_cold, 844 to 861 iterations a cycle). At 3e-4 all four corners
+finished with no miss and the loop check's errors of 1e-4 (x2 steps within 0.09 to 0.63 mV of a2
+x1, x1 steps within 0.80 to 1.56 mV), at 1262 to 1322 iterations a cycle against 1826 to 1900, but
+the held peaks came out at 0.180, 0.177, 0.179 and 0.179 V (tt, ss_hot, ss_cold, ff_cold) against
+0.211, 0.196, 0.194 and 0.211 V at 1e-4. The input's phase moved by 1 ps at 1e-4 gave 0.211, 0.179,
+0.224 and 0.211 V, and at tt by 5 and 20 ps 0.211 V both, so the 3e-4 peaks lie outside that spread
+at tt and ff_cold, where it is nil, and the option was not taken. The phase moved by 5 and by 20 ps
+stopped the ff_cold run at 1e-4 too, on the clock edge at 2.45 us: no setting tried is free of that
+stop, and the landed ff_cold run at 1e-4 finishes on its own trajectory.
 
 **Truncation tolerance 14 on the dc bench: not taken.**
 The 26 dc runs at trtol 14 (with the clock generator cut of the next note): the first nine runs
@@ -588,7 +597,26 @@ change for the start-up row) extracted to 123 MOS and took 5 % less time a Newto
 bench at tt, 2.66 against 2.81 ms, two runs side by side on a quiet machine). It is not in this
 change, because it moves every trajectory of the modulator and comes with that bias change.
 
-**Bench order.**
-signoff hands the runs to its workers in the configuration's order, and the swing runs (the
-longest, about 300 cycles at reltol 1e-4) came after the 26 dc runs. swing is now first, then dc,
-power, loop and startup, then the short benches.
+**Where the time goes, and the order of the runs.**
+signoff starts the runs of all benches in one pool of eight workers in the order of the rows that
+need them, the specification's rows first: the two dc rows' 26 runs, then swing's four, then the
+stability, start-up and power runs, then the project's own rows (loop, bootsw), then the planted
+faults. The order of the `[[bench]]` entries has no effect, so the swing runs can't be made to
+start first. On this machine a 544-cycle dc run takes about 24 CPU minutes with eight runs at
+once (2.6 CPU s a cycle, 4.0 ms a Newton iteration, against 2.8 ms with two runs at once), and the
+26 fill about three waves of the eight workers before the swing runs start. The CI time is then
+about three dc runs in a row, one swing run and the faults: 3 x 24 + 37 + 4, about 113 minutes,
+with swing at reltol 1e-4. Even perfectly packed, the runs need (26 x 24 + 4 x 37 + 40) / 8, about
+100 minutes of the eight cores, so the 80-minute target can't be met on this machine without
+cutting the dc runs themselves by a quarter.
+
+**What would cut the dc runs, and why it waits.**
+Measured on the loop bench at tt (reltol 2e-3, 64 cycles, five runs side by side): abstol 1e-9 and
+vntol 1e-4 together took 7 % fewer iterations a cycle (592 against 639) with the same loop-check
+errors, and each alone 3 %; chgtol 1e-13 broke the charge transfer (19 decision and 47 x2 misses);
+the trapezoidal rule with those tolerances took 17 to 31 % fewer but missed 12 to 22 decisions at
+three corners and stopped at ss_cold. The clock generator cut above removes 2 % of the devices, and
+integ1 redrawn at wider fingers saves 5 % a Newton iteration. Each of these moves every trajectory
+of every long bench: the dc stops are drawn again, and a stop in a nominal dc, swing, loop or
+start-up run fails a binding row. They wait for the next change of the circuit (the OTA's bias for
+the start-up row), which moves every trajectory anyway, so that one CI run measures them together.
