@@ -16,7 +16,7 @@ all: test build
 test:
 	$(PYTHON) -m pytest -q tests
 
-build: layout
+build: layout build/extracted/integ1_merged.spice
 
 # drawn blocks, from their scripts (never committed as GDS)
 layout: build/gds/integ1.gds
@@ -25,6 +25,12 @@ build/gds/integ1.gds: layout/integ1.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/integ1.py
 
+# integ1 as the modulator's benches simulate it: Magic's extraction (signoff extract) with each
+# drawn device's fingers merged into one instance, m fingers (design notes)
+build/extracted/integ1_merged.spice: build/gds/integ1.gds knitpath/merge.py
+	signoff extract signoff/integ1.toml integ1
+	$(PYTHON) -m knitpath.merge build/extracted/integ1.spice $@
+
 # the committed picture of the layout
 layout-png: build/gds/integ1.gds
 	$(PYTHON_EXE) layout/plot.py build/gds/integ1.gds doc/plots/integ1_layout.png
@@ -32,7 +38,7 @@ layout-png: build/gds/integ1.gds
 # the main job: the modulator on a DC input of +0.5 FS at tt, printing the bitstream mean.
 # ngspice in batch mode prints nothing while it runs, and halting it to report (stop and resume)
 # made the long runs stop far more often, so the elapsed time is shown against the estimate.
-sim: build/gds/integ1.gds
+sim: build/gds/integ1.gds build/extracted/integ1_merged.spice
 	@echo "make sim: one 544-cycle run of the whole modulator as transistors at tt,"
 	@echo "about $(SIM_MINUTES) minutes on this machine (15.5 measured on 2026-12-21, CI running beside it)"
 	@signoff sim $(CFG) dc --corner tt --at dcin=0.5 --samples 0 & pid=$$!; start=$$(date +%s); \
@@ -42,12 +48,12 @@ sim: build/gds/integ1.gds
 	done; wait $$pid
 
 # both dc rows in full: every corner, both inputs, three mismatch samples (26 runs)
-dc-all: build/gds/integ1.gds
+dc-all: build/gds/integ1.gds build/extracted/integ1_merged.spice
 	signoff sim $(CFG) dc
 
 # the modulator's sign-off, whole (about an hour on 8 cores; run it in the background); integ1
 # is simulated from its extracted layout
-signoff: build/gds/integ1.gds
+signoff: build/gds/integ1.gds build/extracted/integ1_merged.spice
 	signoff run $(CFG)
 
 # the drawn first integrator: DRC, LVS, extraction and stab1 on its extracted netlist
@@ -60,7 +66,7 @@ crossings: build
 
 blocks: bench-clk bench-comp bench-bootsw bench-step1 bench-noise1
 
-bench-%: build/gds/integ1.gds
+bench-%: build/gds/integ1.gds build/extracted/integ1_merged.spice
 	signoff sim $(CFG) $* --corner $(CORNER)
 
 clean:

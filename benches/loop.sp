@@ -2,7 +2,7 @@ knitpath loop bench: every decision and x2 step against the held states, -2 dBFS
 .include benches/modulator.inc
 * the dc bench's options: no stop at the four corners, and the loop check's errors stay in their
 * bands (design notes)
-.option method=gear reltol=2e-3 klu
+.option method=gear reltol=2e-3 abstol=1e-9 vntol=1e-4 klu
 
 * one period of the sine in the 64 checked cycles, so both signs and both peaks are decided
 .param apk=0.397

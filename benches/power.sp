@@ -1,7 +1,7 @@
 knitpath power bench: supply power with the modulator running
 .include benches/modulator.inc
 * the dc bench's options: the power of reltol 1e-4 within 0.1 % at tt (design notes)
-.option method=gear reltol=2e-3 klu
+.option method=gear reltol=2e-3 abstol=1e-9 vntol=1e-4 klu
 vinp vips 0 pwl(0 0 {tr} 0.6125)
 rinp vips vinp 50
 vinn vins 0 pwl(0 0 {tr} 0.5875)

@@ -2,7 +2,7 @@ knitpath startup bench: cycles from the supply at 90 % until the modulator is se
 .include benches/modulator.inc
 * the dc bench's options: no stop at the four corners, and the start-up figures of reltol 1e-4
 * (design notes)
-.option method=gear reltol=2e-3 klu
+.option method=gear reltol=2e-3 abstol=1e-9 vntol=1e-4 klu
 * a mid-range DC input, 0.1 FS, from 50 ohm per side, ramping with the supply
 vinp vips 0 pwl(0 0 {tr} 0.6125)
 rinp vips vinp 50

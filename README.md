@@ -11,7 +11,7 @@ and the references come from the bench.
 
 The first integrator is drawn (`layout/integ1.py`, kit PCells) and signed off on its own: DRC,
 LVS and its phase margin on the extracted netlist (`signoff/integ1.toml`). Every modulator bench
-simulates its extracted netlist (capacitance only); the other blocks are schematics, with
+simulates its extracted netlist (capacitance only, each device's fingers merged into one instance); the other blocks are schematics, with
 estimated wiring in the comparator and the clock generator and between blocks. The real-number
 model, the sinc3 decimator and the datasheet come later (see `signoff/pending`).
 
@@ -152,7 +152,7 @@ integ1's schematic before). It ends with the bitstream mean, its error and the r
 
 | target | what it does |
 |---|---|
-| `make build` | draws integ1 into `build/gds/integ1.gds` |
+| `make build` | draws integ1 into `build/gds/integ1.gds` and writes the netlist the modulator's benches simulate, Magic's extraction with each device's fingers merged (`build/extracted/integ1_merged.spice`) |
 | `make signoff` | the whole sign-off of the modulator, `signoff run signoff/knitpath.toml` |
 | `make integ1` | DRC, LVS, extraction and the extracted stability row of integ1, `signoff run signoff/integ1.toml` |
 | `make bench-NAME CORNER=C` | one bench at one corner (clk, comp, bootsw, step1, noise1, stab1, stab2, loop) |
@@ -183,7 +183,8 @@ scripts of dc, swing, loop and startup print them a simulated clock period
 `cir/` one block a file · `layout/` the integ1 layout script and its picture · `benches/` plain
 ngspice decks (the modulator benches share `benches/modulator.inc`) and the crossings
 configuration · `knitpath/` Python measurement code (waveform reader, bitstream mean, held swing,
-loop check, start-up, windowed-FFT SNDR/SFDR, Tian loop gain, ideal loop) · `tests/` pytest,
+loop check, start-up, windowed-FFT SNDR/SFDR, Tian loop gain, ideal loop, the merge of the
+extracted integ1's fingers) · `tests/` pytest,
 `tests/cases/` test inputs written here, `tests/faults/` planted faults · `signoff/` the
 configurations, the locked limits copies and `pending` · `doc/` design notes, the design-review
 table `design_review.rst`, the testbenches, plots.

@@ -620,3 +620,32 @@ integ1 redrawn at wider fingers saves 5 % a Newton iteration. Each of these move
 of every long bench: the dc stops are drawn again, and a stop in a nominal dc, swing, loop or
 start-up run fails a binding row. They wait for the next change of the circuit (the OTA's bias for
 the start-up row), which moves every trajectory anyway, so that one CI run measures them together.
+
+**The extracted integ1's fingers merged, with abstol and vntol (2026-12-22).**
+Symptom: with integ1 extracted a Newton iteration of the loop bench cost 2.76 ms against 2.04 ms
+with its schematic (the note above): Magic writes every finger as a device, 148 MOS where the
+schematic has 56 instances, and each finger is a PSP evaluation of its own.
+Cause: the fingers of one drawn device share model, gate, bulk, drain-source pair, W and L, so
+they are one device with m fingers; the kit's `sg13_lv_nmos` and `sg13_lv_pmos` subcircuits pass m
+to the model as its multiplier, and scale the threshold mismatch by 1/sqrt(m W L).
+Fix: `make build` runs Magic's extraction (`signoff extract signoff/integ1.toml integ1`) and
+`knitpath/merge.py` merges each group of fingers into one instance with m set, averaging the
+diffusion areas and perimeters in the first finger's orientation; the modulator's configuration
+names the merged netlist as integ1's `extracted` netlist, which signoff matches against the
+schematic. 148 fingers become 61 instances (10 dummies in 5 of them); every capacitor, its
+mismatch draw and every wiring capacitance stay as extracted. A merged group shares one draw of
+the W and L offsets, where m fingers would average m draws: the edge part of its mismatch is
+sqrt(m) larger, the threshold part (the larger) the same. integ1's own configuration keeps
+Magic's netlist as extracted for its stability row. With it the four benches at reltol 2e-3 take
+abstol 1e-9 and vntol 1e-4 (measured on the loop bench before, 7 % fewer iterations, same errors),
+since the merge draws every trajectory again anyway.
+Runs, `signoff sim signoff/knitpath.toml BENCH` on a scratch worktree, 2026-12-22:
+
+| run | fingers as extracted, landed options | fingers merged; abstol 1e-9, vntol 1e-4 where reltol is 2e-3 |
+|---|---|---|
+| loop tt, two runs side by side, fingers merged alone | 639 iterations and 2.05 CPU s a cycle; x2 within 0.11 mV, x1 within 1.12 mV | 637 iterations and 1.41 CPU s a cycle (-31 %); x2 within 0.10 mV, x1 within 1.12 mV |
+| loop, tt / ss_hot / ss_cold / ff_cold | no miss; x2 within 0.11 / 0.76 / 0.91 / 0.11 mV, x1 within 1.1 / 2.2 / 2.0 / 1.5 mV; 639 to 661 iterations a cycle | no miss; x2 within 0.11 / 0.78 / 0.92 / 0.10 mV, x1 within 1.1 / 2.1 / 2.0 / 1.5 mV; 594 to 630 iterations a cycle |
+| startup | tt 12.244 cycles, ff_cold 1.2285; ss_hot and ss_cold 11.3 and 12.8 mV off at the end | the same four figures |
+| power tt | 0.63145 mW | 0.6314 mW |
+| dc tt, dcin 0.5 and -0.25, no mismatch | error 0 and 0; about 660 iterations a cycle | error 0 and 0; 616 and 623 iterations a cycle |
+| swing, tt / ss_hot / ss_cold / ff_cold, reltol 1e-4 | held peaks 0.211 / 0.196 / 0.194 / 0.211 V, no miss; 1826 to 1900 iterations a cycle | held peaks 0.2111 / 0.1961 / 0.1939 / 0.2111 V, no miss, x2 within 0.08 to 0.53 mV, x1 within 0.69 to 1.56 mV; 1828 to 1902 iterations and 5.5 to 5.7 CPU s a cycle |
