@@ -113,3 +113,33 @@ checks named extracted ran while integ1's layout key stood in the modulator conf
      - the boost PMOS's gate follows the capacitor's bottom plate; an NMOS joins that plate to vin as p1d rises
      - ``benches/bootsw.sp`` prints every device's worst abs(Vgs) and abs(Vgd); row bootsw_oxide
      - static stress gone; 4 to 7 % above vdd during the p1d edges with the clock generator's estimated wiring (1.067 vdd at ss_cold). **Open**, in ``signoff/pending``
+   * - DR17
+     - the CMFB's reference sets the output common mode at full weight
+     - limits
+     - vbn made where the sinks balance (a replica or cascoded diode), refresh capacitors large against their switches' charge, integ2's Cs2 bottom plates shorted to each other in phi2
+     - ``benches/startup.sp`` at every corner on the extracted integ1, with every common mode's final error
+     - the start-up row misses at ss_hot and ss_cold (11.3 and 12.8 mV off, CI run of 00b5d99). On a scratch copy cmc - vbn measured +3.7, +7.3, -1.6 and +0.4 mV, and a replica bias settled start-up at tt, ss_hot and ss_cold while the ff_cold run stopped (design notes). **Open**, in ``signoff/pending``
+   * - DR18
+     - the output common mode sits near the top of the OTA's range at 1.08 V
+     - limits
+     - the integrators' output common mode on a reference of its own at the centre of the worst corner's range
+     - an OTA bench of gain against differential output at every corner; the model's SNDR with that curve
+     - not started
+   * - DR19
+     - the loop check does not see the first integrator's coefficient
+     - ordinary operation
+     - a row holds every x1 step against 0.25 (u - v) within a stated band; one Ci1 unit left out of the schematic as a planted fault
+     - the loop bench's x1 row
+     - not started. The loop bench prints each run's largest x1 step error (``x1_err_max_mv``): up to 2.2 mV at ss_hot at reltol 2e-3, 0.76 mV at 1e-4
+   * - DR20
+     - the CI run has no room left for the model and the logic
+     - budgets
+     - loop, startup and power at the dc bench's options; swing's options from runs at every corner; the longest runs first; fewer devices
+     - the CI run's wall time and each bench's CPU time in the README
+     - loop, startup and power at the dc options with the same figures; swing kept at reltol 1e-4 (every other setting tried stopped or moved the held peaks); trtol 14 and a clock-generator cut not taken (stops); the extracted integ1's fingers merged, 31 % less CPU a cycle with the same figures. CI of 00b5d99: 5287 s against 6846 s for 015f2ae, above the 80-minute aim because the swing runs start after the dc runs (design notes). **Open**, in ``signoff/pending``
+   * - DR21
+     - the integrating capacitors' bottom plates sit on the virtual grounds
+     - ordinary operation (lesser)
+     - the OTA output drives Ci's bottom plate, in the schematics and in integ1's array
+     - integ1's DRC, LVS and extracted phase margin; noise1 on the extracted netlist
+     - not started

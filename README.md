@@ -22,9 +22,10 @@ stability and power rows and the loop checks are met with integ1 extracted. Open
 too small" at the comparator's decision or at a clock edge (after three recorded attempts, design
 notes); the start-up row at ss_hot and ss_cold, where the extracted integ1 leaves the common
 modes 11 to 13 mV off their targets against the 10 mV of the settled definition; the
-bootstrapped switch's oxide row, which a device exceeds by 4 to 7 % during the p1d edges; and
+bootstrapped switch's oxide row, which a device exceeds by 4 to 7 % during the p1d edges;
 integ1's in-band noise, 28.5 to 35.9 uV against the plan's 28 uV, whose route (chopping OTA1) is
-not built into the product yet.
+not built into the product yet; and CI's wall time, 88 minutes on this machine against the aim
+of 80.
 
 ## Block diagram
 
@@ -54,31 +55,29 @@ not built into the product yet.
 
 ## Results
 
-From the CI run of 2026-12-21 on a clean clone of commit aef74e0 (`bash .ci/run`, `signoff run
-signoff/knitpath.toml`, every corner): `SIGNOFF OPEN knitpath (not signed off)`, every failure a
-row of `signoff/pending`, in 4934 s. The rows whose benches hold
-integ1 (dc, swing, loop, power, startup, stab1) simulated its **extracted** netlist; the second
-OTA's rows and the bootstrapped switch's row come from **schematics** only; every other block is
-a schematic in every row. Rows whose part is not built yet (the model, the decimator, its flow)
-read as not measured. The CI run before it, of commit b9a6008 (the same circuits and benches,
-with the start-up row not yet in `signoff/pending`), ended `SIGNOFF FAIL knitpath` on that row
-alone. Both runs gave `SIGNOFF PASS integ1` for
-the drawn first integrator: zero DRC errors, an LVS match and its phase margin on the extracted
-netlist, 82.2 to 85.5 deg against 55 (area 19,812 um2).
+From the CI run of 2026-12-22 on a clean clone of commit 00b5d99 (`HOME` empty, `bash .ci/run`,
+`signoff run signoff/knitpath.toml`, every corner): `SIGNOFF OPEN knitpath (not signed off)`,
+every failure a row of `signoff/pending`, in 5287 s. The rows whose benches hold integ1 (dc,
+swing, loop, power, startup, stab1) simulated its **extracted** netlist, with each device's
+fingers merged into one instance; the second OTA's rows and the bootstrapped switch's row come
+from **schematics** only; every other block is a schematic in every row. Rows whose part is not
+built yet (the model, the decimator, its flow) read as not measured. The same run gave
+`SIGNOFF PASS integ1` for the drawn first integrator: zero DRC errors, an LVS match and its phase
+margin on the extracted netlist, 82.2 to 85.5 deg against 55 (area 19,812 um2).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | bitstream mean error, 512 cycles after 32 discarded, DC input dcin of FS, typical | at most 0.02 | 0 | FS | tt dcin=0.5 | 0 | 0 | met, integ1 extracted |
 | bitstream mean error, every corner with fixed-seed mismatch | at most 0.03 |  | FS |  |  |  | not measured |
-| first-integrator differential output, peak over 256 cycles of a -2 dBFS 78 kHz sine | at most 0.3 | 0.21114 | V | ff_cold | 0.19381 | 0.21114 | met, integ1 extracted |
+| first-integrator differential output, peak over 256 cycles of a -2 dBFS 78 kHz sine | at most 0.3 | 0.21114 | V | ff_cold | 0.19386 | 0.21114 | met, integ1 extracted |
 | first OTA, differential loop phase margin with its integrator load | at least 55 | 82.147 | deg | ff_cold | 82.147 | 85.499 | met, integ1 extracted |
 | first OTA, DC gain with its integrator load | at least 50 | 59.867 | dB | ss_hot | 59.867 | 71.21 | met, integ1 extracted |
 | first OTA, common-mode (switched-capacitor CMFB) loop phase margin | at least 55 | 83.931 | deg | ff_cold | 83.931 | 93.706 | met, integ1 extracted |
 | second OTA, differential loop phase margin with its integrator load | at least 55 | 78.059 | deg | ff_cold | 78.059 | 81.013 | met on the schematic |
 | second OTA, DC gain with its integrator load | at least 50 | 66.272 | dB | ss_hot | 66.272 | 73.416 | met on the schematic |
 | second OTA, common-mode (switched-capacitor CMFB) loop phase margin | at least 55 | 74.315 | deg | ff_cold | 74.315 | 75.67 | met on the schematic |
-| clock cycles from the supply reaching 90% until the modulator is settled, within the 32 discarded cycles | at most 32 | 12.244 | cycles | tt | 1.2285 | 12.244 | **missed** at ss_hot and ss_cold (common modes not settled, no figure); met at tt and ff_cold, integ1 extracted |
-| total power from the supply, bias current included, modulator running | at most 1.6 | 0.63163 | mW | tt | 0.63163 | 0.63163 | met, integ1 extracted |
+| clock cycles from the supply reaching 90% until the modulator is settled, within the 32 discarded cycles | at most 32 |  | cycles |  |  |  | **missed** at ss_hot and ss_cold (common modes not settled, no figure); 12.244 at tt and 1.2285 at ff_cold, integ1 extracted |
+| total power from the supply, bias current included, modulator running | at most 1.6 | 0.6314 | mW | tt | 0.6314 | 0.6314 | met, integ1 extracted |
 | model SNDR at -3 dBFS, thermal part estimated from .noise | at least 70 |  | dB |  |  |  | not measured |
 | model SFDR at -3 dBFS | at least 78 |  | dBc |  |  |  | not measured |
 | model SNDR at -3 dBFS, stretch | at least 74 |  | dB |  |  |  | not measured (stretch) |
@@ -100,15 +99,15 @@ netlist, 82.2 to 85.5 deg against 55 (area 19,812 um2).
 | bootstrapped switch: largest abs(Vgs) or abs(Vgd) of any device over 0.35-0.85 V, against vdd | at most 1 | 1.0668 | x vdd | ss_cold | 1.0361 | 1.0668 | missed on the schematic |
 
 Margins to the limits: the held swing 0.089 V under 0.3 V (0.211 V at ff_cold and tt), the
-phase margins 19 to 27 deg above 55 on both OTAs, the DC
-gains 9.9 and 16.3 dB above 50, power 0.63 mW, 0.97 mW under 1.6 mW. The typical DC row holds both inputs (dcin = 0.5 and -0.25, error 0 at
-each). Of the 24 mismatch runs, 19 finished with an error of 0 or 0.0039 FS (one output bit in
-512) against 0.03, and 5 stopped (2 at ss_cold, 3 at ff_cold; `signoff/pending`). Start-up is
-met at tt (12.2 cycles) and ff_cold (1.2); at ss_hot and ss_cold the common modes end 11.2 and
-12.7 mV from their targets, outside the 10 mV of the settled definition, so no figure is given
-there (`signoff/pending`). The planted faults were caught: the OTA's
-cascode bias on a wrong net by ota2_gain, the open x2 switch of the summer by loop_misses, the
-missing Ci1 unit by LVS.
+phase margins 19 to 27 deg above 55 on both OTAs, the DC gains 9.9 and 16.3 dB above 50, power
+0.63 mW, 0.97 mW under 1.6 mW. The typical DC row holds both inputs (dcin = 0.5 and -0.25, error
+0 at each). Of the 24 mismatch runs, 19 finished with an error of 0 to 0.0078 FS (two output
+bits in 512) against 0.03, and 5 stopped (2 at ss_cold, 3 at ff_cold; `signoff/pending`).
+Start-up is met at tt (12.2 cycles) and ff_cold (1.2); at ss_hot and ss_cold the common modes
+end 11.3 and 12.8 mV from their targets, outside the 10 mV of the settled definition, so no
+figure is given there (`signoff/pending`). The planted faults were caught: the OTA's cascode
+bias on a wrong net by ota2_gain, the open x2 switch of the summer by loop_misses, the missing
+Ci1 unit by LVS.
 
 ![x1 over the swing window at tt](doc/plots/swing_tt.png)
 
@@ -148,7 +147,9 @@ Python 3 with numpy and matplotlib, and pytest.
 `make sim` says before it starts how long it takes and prints the elapsed minutes while ngspice
 runs: 15.5 minutes at tt with integ1 extracted (2026-12-21, 929 s of CPU, 658 Newton iterations
 a cycle, with a CI run on the same machine for most of it; 12.0 minutes on an idle machine with
-integ1's schematic before). It ends with the bitstream mean, its error and the run's cost a cycle.
+integ1's schematic before). That was before the extracted integ1's fingers were merged; in the CI
+run above the same run took 17.9 minutes with seven others beside it (1.92 CPU s a cycle).
+It ends with the bitstream mean, its error and the run's cost a cycle.
 
 | target | what it does |
 |---|---|
@@ -168,15 +169,31 @@ only failures stand in `signoff/pending` ends SIGNOFF OPEN: it is not signed off
 
 `.ci/run` installs what it uses (a Python virtual environment from `requirements.txt`), runs
 `make test`, `make build`, then `signoff run` whole on each configuration in `signoff/` (integ1,
-then the modulator), and prints `signoff/pending`. Its wall time in the run above was 4934 s
-(82 minutes) on this 8-core machine, inside the 95-minute target and above the 30-minute aim;
-the swing bench at ff_cold on the extracted integ1 ends last. The run of commit b9a6008 before
-it took 5393 s, with make sim running beside it for its last minutes. The 544-cycle dc
-runs take 16 to 19 minutes of CPU each at reltol 2e-3 with eight on the machine (640 to 700
-Newton iterations a cycle). Every long run
-logs its time points, Newton iterations and CPU time (`rusage`) in its run folder, and the post
-scripts of dc, swing, loop and startup print them a simulated clock period
-(`points_per_cycle`, `iters_per_cycle`, `cpu_s_per_cycle`).
+then the modulator), and prints `signoff/pending`. In the run above it took 5287 s (88 minutes)
+on this machine's 8 cores, against the aim of 80 minutes (`signoff/pending`); the CI run of
+015f2ae, with the fingers of the extracted integ1 not merged, took 6846 s. Scratch swing runs of
+the next change shared the machine for the last 15 minutes of the run above.
+
+signoff starts the runs in one pool of eight workers in the order of the rows that need them, the
+specification's rows first, so the 26 dc runs take the workers before the swing runs start:
+
+| bench | runs | CPU minutes | a simulated clock cycle | started, ended (minutes into the runs) |
+|---|---|---|---|---|
+| dc | 26 (5 stopped early) | 444 | 144 to 155 time points, 613 to 667 Newton iterations, 1.9 to 2.3 CPU s | 0 to 42, 18 to 61 |
+| swing | 4 | 109 | 496 to 514 points, 1828 to 1902 iterations, 5.0 to 5.8 CPU s | 44 to 59, 73 to 84 |
+| loop | 4 | 10 | 594 to 630 iterations, 1.9 to 2.1 CPU s | 62 to 65, 65 to 67 |
+| startup | 4 | 9 | 592 to 616 iterations, 1.9 to 2.1 CPU s | 60, 62 to 63 |
+| power | 1 | 4 | | 62, 66 |
+| stab1, stab2, bootsw | 12 | 1 | | 60 to 66 |
+| the summer fault's loop runs | 4 | 8 | | 84, 86 |
+
+About 585 CPU minutes, 73 minutes of the eight cores if perfectly packed. The last two swing runs
+got a worker only 57 and 59 minutes in, when the third wave of dc runs ended, and ran to 84; the
+integ1 configuration, the tests and the build took the first 2 minutes. Every long run logs its
+time points, Newton iterations and CPU time (`rusage`) in its run folder, and the post scripts of
+dc, swing, loop and startup print them a simulated clock period (`points_per_cycle`,
+`iters_per_cycle`, `cpu_s_per_cycle`). The times above are each run folder's first and last file
+times and ngspice's analysis time.
 
 ## Files
 

@@ -649,3 +649,23 @@ Runs, `signoff sim signoff/knitpath.toml BENCH` on a scratch worktree, 2026-12-2
 | power tt | 0.63145 mW | 0.6314 mW |
 | dc tt, dcin 0.5 and -0.25, no mismatch | error 0 and 0; about 660 iterations a cycle | error 0 and 0; 616 and 623 iterations a cycle |
 | swing, tt / ss_hot / ss_cold / ff_cold, reltol 1e-4 | held peaks 0.211 / 0.196 / 0.194 / 0.211 V, no miss; 1826 to 1900 iterations a cycle | held peaks 0.2111 / 0.1961 / 0.1939 / 0.2111 V, no miss, x2 within 0.08 to 0.53 mV, x1 within 0.69 to 1.56 mV; 1828 to 1902 iterations and 5.5 to 5.7 CPU s a cycle |
+
+**The CI run with the fingers merged, and why it still takes 88 minutes.**
+The CI run of 00b5d99 on a clean clone (2026-12-22) took 5287 s against 6846 s for 015f2ae on the
+same machine. Its runs took about 585 CPU minutes against about 870: the dc runs 444 (1.9 to 2.3
+CPU s and 613 to 667 Newton iterations a cycle, 18 to 21 minutes a finished run with eight on the
+machine, against 2.8 s and about 660), swing 109, loop 10 and the summer fault's loop runs 8,
+startup 9, power 4. The figures stayed: both typical dc runs error 0, 5 of the 24 mismatch runs
+stopped (2 at ss_cold, 3 at ff_cold, as before) and the 19 others gave 0 to 0.0078 FS; held swing
+peaks 0.2110 / 0.1961 / 0.1939 / 0.2111 V with no loop-check miss; start-up 12.244 and 1.2285
+cycles at tt and ff_cold, ss_hot and ss_cold 11.3 and 12.8 mV off; power 0.6314 mW.
+Perfectly packed, 585 CPU minutes are 73 minutes of the eight cores. The run took 88 because of
+the order: the 26 dc runs start first and fill three waves (0, 18 and 38 minutes in); the swing
+runs got workers at 44, 44, 57 and 59 minutes, when dc runs ended, and the last ran to 84; the
+summer fault's four loop runs came after it (84 to 86). To end under 80 the swing runs would
+have to start with the dc runs, which signoff's order of the rows does not allow, or a swing run
+would have to take under 20 minutes (reltol 3e-4 took a third fewer iterations but moved the
+held peaks outside the spread of a 1 ps phase shift, above). Scratch swing runs of the start-up
+change shared the machine for the last 15 minutes of this run. Run: `HOME=/tmp/emptyhome bash
+.ci/run` on a clean clone; the times are each run folder's first and last file times and
+ngspice's analysis time.
