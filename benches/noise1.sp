@@ -61,6 +61,8 @@ ecm22 scm22 0 value={v(xi22.vbn) + 0.5*(v(x2p2)+v(x2n2)) - v(vcm)}
 lgp22 xi22.vgp sgp22 1G
 lgn22 xi22.vgn sgn22 1G
 lcm22 xi22.cmc scm22 1G
+* integ2's Cs2 bottom plates, shorted in phi2: their common mode holds x1's (vcm) from phi1
+lbc22 xi22.bp vcm 1G
 
 * ota: OTA1 alone, input-referred low-frequency noise
 ib1c vdd ibias3 10u

@@ -92,6 +92,8 @@ ecm22 scm22 0 value={v(xi22.vbn) + 0.5*(v(x2p2)+v(x2n2)) - v(vcm2)}
 lgp22 xi22.vgp sgp22 1G
 lgn22 xi22.vgn sgn22 1G
 lcm22 xi22.cmc scm22 1G
+* integ2's Cs2 bottom plates, shorted in phi2: their common mode holds x1's (vcm) from phi1
+lbc22 xi22.bp vcm2 1G
 
 .control
 set wr_singlescale

@@ -58,6 +58,8 @@ ecm12 scm12 0 value={v(xi12.vbn) + 0.5*(v(xp2)+v(xn2)) - v(vcm2)}
 lgp12 xi12.vgp sgp12 1G
 lgn12 xi12.vgn sgn12 1G
 lcm12 xi12.cmc scm12 1G
+* Cs2 bottom plates, shorted in phi2: their common mode holds x1's (vcm) from phi1
+lbc12 xi12.bp vcm2 1G
 
 .control
 set wr_singlescale

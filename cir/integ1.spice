@@ -59,11 +59,12 @@ xdnbp csn dacnb vrefp vdd sg13_lv_pmos w=4u l=0.13u ng=1
 * rstb for the gates' complements, minimum size for about 10 fF
 xrin rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrip rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* outputs to vcm n 8 um / p 16 um (4 kohm at ss_cold, mid-rail): they fight the OTA's common-mode
-* current imbalance (2-8 uA at cmc = vbn); n 1 um / p 2 um left the reset output 80 mV low at ss_cold
-xrpn xp rst vcm vss sg13_lv_nmos w=8u l=0.13u ng=2
+* outputs to vcm n 8 um / p 16 um (4 kohm at ss_cold, mid-rail): they hold the outputs against the
+* OTA's common-mode current while the cmfb is preset; n 1 um / p 2 um left the reset output 80 mV
+* low at ss_cold
+xrpn xp rst vcm vss sg13_lv_nmos w=8u l=0.13u ng=1
 xrpp xp rstb vcm vdd sg13_lv_pmos w=16u l=0.13u ng=2
-xrnn xn rst vcm vss sg13_lv_nmos w=8u l=0.13u ng=2
+xrnn xn rst vcm vss sg13_lv_nmos w=8u l=0.13u ng=1
 xrnp xn rstb vcm vdd sg13_lv_pmos w=16u l=0.13u ng=2
 * virtual grounds to vcmi, NMOS 1 um at 0.25 V
 xrgp vgp rst vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1

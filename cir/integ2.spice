@@ -11,7 +11,9 @@ xci2p1 xp vgp cap_cmim w=12.86u l=12.86u
 xci2n0 xn vgn cap_cmim w=12.86u l=12.86u
 xci2n1 xn vgn cap_cmim w=12.86u l=12.86u
 
-* bottom plates: x1 on p1d, vcm on p2d
+* bottom plates: x1 on p1d, shorted to each other on p2d
+* the short moves only the differential charge, so x1's common mode never reaches the virtual
+* grounds
 * transmission gates n 8 um / p 16 um: x1 sits mid-rail, where n 2 / p 4 um has 17 kohm at ss_cold;
 * this size has 4 kohm there (1 kohm tt), tau about 1 ns on 0.25 pF, and adds 25 fF to integ1's
 * outputs
@@ -19,10 +21,15 @@ xsipn bp p1d xip vss sg13_lv_nmos w=8u l=0.13u ng=2
 xsipp bp p1db xip vdd sg13_lv_pmos w=16u l=0.13u ng=2
 xsinn bn p1d xin vss sg13_lv_nmos w=8u l=0.13u ng=2
 xsinp bn p1db xin vdd sg13_lv_pmos w=16u l=0.13u ng=2
-xsvpn bp p2d vcm vss sg13_lv_nmos w=8u l=0.13u ng=2
-xsvpp bp p2db vcm vdd sg13_lv_pmos w=16u l=0.13u ng=2
-xsvnn bn p2d vcm vss sg13_lv_nmos w=8u l=0.13u ng=2
-xsvnp bn p2db vcm vdd sg13_lv_pmos w=16u l=0.13u ng=2
+xsbn bp p2d bn vss sg13_lv_nmos w=8u l=0.13u ng=2
+xsbp bp p2db bn vdd sg13_lv_pmos w=16u l=0.13u ng=2
+
+* bottom-plate anchors, one 0.25 pF unit a side
+* with the plates' common mode floating in phi2, the switches' charge reaches the virtual grounds
+* against only the plates' parasitics, about 20 fF; 0.25 pF holds the input common mode within a
+* few mV, costs x1 0.25 pF more load in phi1 and carries no differential charge
+xcbp bp vss cap_cmim w=12.86u l=12.86u
+xcbn bn vss cap_cmim w=12.86u l=12.86u
 
 * top-plate switches, NMOS at vcmi
 * p1 to vcmi 1 um: 1-2 kohm, tau under 0.5 ns on 0.25 pF

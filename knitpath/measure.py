@@ -38,6 +38,7 @@ N_SWING = 256         # cycles of the held swing window after DISCARD
 N_LOOP = 64           # cycles the loop bench checks
 HOLD_BEFORE = 0.2e-9  # held samples: this long before each p1 and p2 falling edge
 CM_TOL = 10e-3        # start-up: common modes within this of their targets
+CM_FINAL = 8          # start-up: final common-mode errors are means over this many last cycles
 VDD_SETTLED = 0.9     # start-up counts from vdd at this fraction of its final value
 
 # summer capacitors per side and the rest of each top node's load: the comparator's input gate,
@@ -434,6 +435,7 @@ class Startup:
     t_settled: float      # p1 rising edge of the settled cycle
     period: float         # median p1 period
     worst_err: np.ndarray  # per cycle, the largest |cm - target| over its samples (V)
+    final_err: dict        # each common mode's mean signed error over the last CM_FINAL cycles (V)
 
 
 def startup(wave, tol: float = CM_TOL, hold: float = HOLD_BEFORE) -> Startup:
@@ -448,22 +450,25 @@ def startup(wave, tol: float = CM_TOL, hold: float = HOLD_BEFORE) -> Startup:
     period = cyc.period
     times = np.column_stack([cyc.p1_fall - hold, cyc.p2_fall - hold])  # (cycles, 2)
     worst = np.zeros(len(cyc))
+    final = {}
     for cm, ref in CM_TARGETS:
-        err = np.abs(sample(t, wave[cm], times) - sample(t, wave[ref], times))
-        worst = np.maximum(worst, err.max(axis=1))
+        err = sample(t, wave[cm], times) - sample(t, wave[ref], times)
+        worst = np.maximum(worst, np.abs(err).max(axis=1))
+        final[cm] = float(err[-CM_FINAL:].mean())
     ok = worst <= tol
     if not ok[-1]:
+        each = ", ".join(f"{cm} {v * 1e3:+.3g}" for cm, v in final.items())
         raise MeasureError(
             f"common modes not settled at the end of the record (last cycle off by "
-            f"{worst[-1] * 1e3:.3g} mV > {tol * 1e3:.3g} mV)")
+            f"{worst[-1] * 1e3:.3g} mV > {tol * 1e3:.3g} mV; final errors {each} mV)")
     bad = np.flatnonzero(~ok)
     first_ok = int(bad[-1]) + 1 if bad.size else 0
     t_set = float(cyc.p1_rise[first_ok])
-    return Startup((t_set - t_up) / period, first_ok, t_up, t_set, period, worst)
+    return Startup((t_set - t_up) / period, first_ok, t_up, t_set, period, worst, final)
 
 
 __all__ = [
-    "DISCARD", "N_DC", "N_SWING", "N_LOOP", "HOLD_BEFORE", "CM_TOL", "VDD_SETTLED", "CM_TARGETS",
+    "DISCARD", "N_DC", "N_SWING", "N_LOOP", "HOLD_BEFORE", "CM_TOL", "CM_FINAL", "VDD_SETTLED", "CM_TARGETS",
     "MeasureError", "WaveError", "crossings", "sample", "half_supply", "edges", "Cycles",
     "reset_release", "frame_cycles", "cycles_after_reset", "need_cycles", "bits", "bit_mean",
     "dc_error", "held_instants", "peak_abs", "Swing", "swing", "final_held", "supply_up_time",

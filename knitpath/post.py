@@ -15,7 +15,7 @@ Figures printed (`name = value`, one a line):
     swing    x1_peak_v  x1_cont_peak_v  x2_peak_v  cycles, then the loop check's figures
     loop     the loop check's figures, cycles, summer_gain  summer_gain_est  cmp_misses
              summer_misses
-    startup  cycles
+    startup  cycles, cm1o_err_mv cm2o_err_mv cm1i_err_mv cm2i_err_mv (last 8 cycles' means)
 
     and, when D holds ngspice's run.log, the run's cost a simulated clock period (the wave's
     span over the median period of p1): points_per_cycle  iters_per_cycle  cpu_s_per_cycle, from the
@@ -129,7 +129,7 @@ def post_loop(d: Path, wave) -> list[tuple[str, float | int]]:
 
 def post_startup(d: Path, wave) -> list[tuple[str, float | int]]:
     st = m.startup(wave)
-    return [("cycles", st.cycles)]
+    return [("cycles", st.cycles), *((f"{cm}_err_mv", v * 1e3) for cm, v in st.final_err.items())]
 
 
 RUSAGE = (("points_per_cycle", "Transient timepoints"), ("iters_per_cycle", "Transient iterations"),

@@ -214,11 +214,11 @@ switch_n = [
     ("xdpan", 2, 0.13, 1, "csp", "dacp", "vrefp"), ("xdpbn", 2, 0.13, 1, "csp", "dacn", "vrefn"),
     ("xdnan", 2, 0.13, 1, "csn", "dacp", "vrefn"), ("xdnbn", 2, 0.13, 1, "csn", "dacn", "vrefp"),
     ("xrin", 0.5, 0.13, 1, "rstb", "rst", "vss"),
-    ("xrpn", 8, 0.13, 2, "xp", "rst", "vcm"), ("xrnn", 8, 0.13, 2, "xn", "rst", "vcm"),
-    ("xcmfb.xs1pn", 1, 0.13, 1, "rbp", "p1", "xp"), ("xcmfb.xs2pn", 1, 0.13, 1, "rbp", "p2", "vcm"),
-    ("xcmfb.xs2nn", 1, 0.13, 1, "rbn", "p2", "vcm"), ("xcmfb.xs1nn", 1, 0.13, 1, "rbn", "p1", "xn"),
-    ("xcmfb.xs1tp", 1, 0.13, 1, "rtp", "p1", "cmc"), ("xcmfb.xs2tp", 1, 0.13, 1, "rtp", "p2", "vbn"),
-    ("xcmfb.xs2tn", 1, 0.13, 1, "rtn", "p2", "vbn"), ("xcmfb.xs1tn", 1, 0.13, 1, "rtn", "p1", "cmc"),
+    ("xrpn", 8, 0.13, 1, "xp", "rst", "vcm"), ("xrnn", 8, 0.13, 1, "xn", "rst", "vcm"),
+    ("xcmfb.xs1pn", 2, 0.13, 1, "rbp", "p1", "xp"), ("xcmfb.xs2pn", 2, 0.13, 1, "rbp", "p2", "vcm"),
+    ("xcmfb.xs2nn", 2, 0.13, 1, "rbn", "p2", "vcm"), ("xcmfb.xs1nn", 2, 0.13, 1, "rbn", "p1", "xn"),
+    ("xcmfb.xs1tp", 0.5, 0.13, 1, "rtp", "p1", "cmc"), ("xcmfb.xs2tp", 0.5, 0.13, 1, "rtp", "p2", "vbn"),
+    ("xcmfb.xs2tn", 0.5, 0.13, 1, "rtn", "p2", "vbn"), ("xcmfb.xs1tn", 0.5, 0.13, 1, "rtn", "p1", "cmc"),
     ("xcmfb.xsr", 1, 0.13, 1, "cmc", "rst", "vbn"),
 ]
 switch_p = [
@@ -226,50 +226,57 @@ switch_p = [
     ("xdnap", 4, 0.13, 1, "csn", "dacpb", "vrefn"), ("xdnbp", 4, 0.13, 1, "csn", "dacnb", "vrefp"),
     ("xrip", 1, 0.13, 1, "rstb", "rst", "vdd"),
     ("xrpp", 16, 0.13, 2, "xp", "rstb", "vcm"), ("xrnp", 16, 0.13, 2, "xn", "rstb", "vcm"),
-    ("xcmfb.xs1pp", 2, 0.13, 1, "rbp", "p1b", "xp"), ("xcmfb.xs2pp", 2, 0.13, 1, "rbp", "p2b", "vcm"),
-    ("xcmfb.xs2np", 2, 0.13, 1, "rbn", "p2b", "vcm"), ("xcmfb.xs1np", 2, 0.13, 1, "rbn", "p1b", "xn"),
+    ("xcmfb.xs1pp", 4, 0.13, 1, "rbp", "p1b", "xp"), ("xcmfb.xs2pp", 4, 0.13, 1, "rbp", "p2b", "vcm"),
+    ("xcmfb.xs2np", 4, 0.13, 1, "rbn", "p2b", "vcm"), ("xcmfb.xs1np", 4, 0.13, 1, "rbn", "p1b", "xn"),
 ]
 
-# ota nmos: sinks and their bias in one common-centroid row, then cascodes and boost devices ABBA
-sink_fn = ("xota.xmsfn", 12, 2, 3, "fn", "vbn", "vss")
-sink_cn = ("xota.xmscn", 12, 2, 3, "fn", "cmc", "vss")
-sink_fp = ("xota.xmsfp", 12, 2, 3, "fp", "vbn", "vss")
-sink_cp = ("xota.xmscp", 12, 2, 3, "fp", "cmc", "vss")
-cascode_n = ("xota.xmcn", 12, 0.8, 2, "opn", "gcn", "fn")
-cascode_p = ("xota.xmcp", 12, 0.8, 2, "opp", "gcp", "fp")
+# ota nmos: one finger a part where a device has three, so that every sink and the sink replica
+# share one centroid (positions 0 to 12, the replica at 6), then cascodes and boosts the same way
+sink_fn = ("xota.xmsfn", 8, 2, 1, "fn", "vbn", "vss")
+sink_fp = ("xota.xmsfp", 8, 2, 1, "fp", "vbn", "vss")
+sink_cn = ("xota.xmscn", 8, 2, 1, "fn", "cmc", "vss")
+sink_cp = ("xota.xmscp", 8, 2, 1, "fp", "cmc", "vss")
+sink_cp2 = ("xota.xmscp", 16, 2, 2, "fp", "cmc", "vss")
+cascode_n = ("xota.xmcn", 8, 0.8, 1, "opn", "gcn", "fn")
+cascode_p = ("xota.xmcp", 8, 0.8, 1, "opp", "gcp", "fp")
 boost_n = ("xota.xman", 10, 0.5, 1, "gcn", "fn", "vss")
 boost_p = ("xota.xmap", 10, 0.5, 1, "gcp", "fp", "vss")
 ota_n = [
-    ("dummy", 4, 2, 1, "vss", "vss", "vss"), ("xota.xmnd", 4, 2, 1, "vbn", "vbn", "vss"),
-    sink_fn, sink_cn, sink_fp, sink_cp, sink_cp, sink_fp, sink_cn, sink_fn,
-    ("xota.xmnb3", 4, 2, 1, "vbpc", "vbn", "vss"), ("dummy", 4, 2, 1, "vss", "vss", "vss"),
-    ("dummy", 6, 0.8, 1, "vss", "vss", "vss"), cascode_n, cascode_p, cascode_p, cascode_n,
-    ("dummy", 6, 0.8, 1, "vss", "vss", "vss"),
-    boost_n, boost_p, boost_p, boost_n,
+    ("dummy", 8, 2, 1, "vss", "vss", "vss"),
+    sink_fn, sink_fp, sink_cn, sink_cp2, sink_fp, ("xota.xmrs", 8, 2, 1, "rf", "vbn", "vss"),
+    sink_cn, sink_fn, sink_cn, sink_fn, sink_cp, sink_fp,
+    ("dummy", 8, 2, 1, "vss", "vss", "vss"), ("xota.xmnb3", 8, 5, 1, "vbpc", "vbn", "vss"),
+    cascode_n, ("xota.xmcp", 16, 0.8, 2, "opp", "gcp", "fp"),
+    ("xota.xmrk", 8, 0.8, 1, "vbn", "grc", "rf"),
+    ("xota.xmcn", 16, 0.8, 2, "opn", "gcn", "fn"), cascode_p,
+    boost_n, boost_p, ("xota.xmra", 10, 0.5, 1, "grc", "rf", "vss"), boost_p, boost_n,
 ]
 
-# ota pmos: the mirror units (10 um / 1 um fingers) in one row, then the cascodes
+# ota pmos: the mirror units (10 um / 1 um fingers) in one row, the replica's units among the
+# bias in the middle, then the cascodes
 tail = ("xota.xmt", 60, 1, 6, "tail", "ib", "vdd")
 top_n = ("xota.xmtn", 30, 1, 3, "otn", "ib", "vdd")
 top_p = ("xota.xmtp", 30, 1, 3, "otp", "ib", "vdd")
-pcascode_n = ("xota.xmpcn", 19.5, 0.5, 3, "opn", "vbpc", "otn")
-pcascode_p = ("xota.xmpcp", 19.5, 0.5, 3, "opp", "vbpc", "otp")
+pcascode_n = ("xota.xmpcn", 19.5, 0.5, 2, "opn", "vbpc", "otn")
+pcascode_p = ("xota.xmpcp", 19.5, 0.5, 2, "opp", "vbpc", "otp")
 ota_p = [
     ("dummy", 10, 1, 1, "vdd", "vdd", "vdd"), tail, top_n, top_p,
-    ("xota.xmaln", 10, 1, 1, "gcn", "ib", "vdd"), ("xota.xmpd", 20, 1, 2, "ib", "ib", "vdd"),
-    ("xota.xmpb1", 10, 1, 1, "vbn", "ib", "vdd"), ("xota.xmalp", 10, 1, 1, "gcp", "ib", "vdd"),
+    ("xota.xmaln", 10, 1, 1, "gcn", "ib", "vdd"), ("xota.xmrt", 10, 1, 1, "rt", "ib", "vdd"),
+    ("xota.xmpd", 20, 1, 2, "ib", "ib", "vdd"), ("xota.xmrl", 10, 1, 1, "rl", "ib", "vdd"),
+    ("xota.xmrb", 5, 1, 1, "grc", "ib", "vdd"), ("xota.xmalp", 10, 1, 1, "gcp", "ib", "vdd"),
     top_p, top_n, tail, ("dummy", 10, 1, 1, "vdd", "vdd", "vdd"),
-    ("dummy", 6.5, 0.5, 1, "vdd", "vdd", "vdd"), pcascode_n, pcascode_p, pcascode_p, pcascode_n,
+    pcascode_n, pcascode_p, pcascode_p, pcascode_n,
+    ("xota.xmrc", 6.5, 0.5, 1, "vbn", "vbpc", "rt"),
     ("xota.xmpcd", 6.5, 0.5, 1, "vbpc", "vbpc", "pbpc"),
     ("xota.xmpct", 1.5, 1, 1, "pbpc", "vbpc", "vdd"),
-    ("dummy", 6.5, 0.5, 1, "vdd", "vdd", "vdd"),
 ]
 
-# input pair ABBA in its own n-well on the tail
-pair_a = ("xota.xm1", 30, 0.5, 5, "fn", "vgn", "tail")
-pair_b = ("xota.xm2", 30, 0.5, 5, "fp", "vgp", "tail")
-pair = [("dummy", 6, 0.5, 1, "tail", "tail", "tail"), pair_a, pair_b, pair_b, pair_a,
-        ("dummy", 6, 0.5, 1, "tail", "tail", "tail")]
+# input pair ABBA in its own n-well on the tail, the replica's input halves at the row's ends
+pair_a = ("xota.xm1", 30, 0.5, 3, "fn", "vgn", "tail")
+pair_b = ("xota.xm2", 30, 0.5, 3, "fp", "vgp", "tail")
+pair = [("xota.xmrip", 5, 0.5, 1, "rf", "vgn", "rl"), ("dummy", 10, 0.5, 1, "tail", "tail", "tail"),
+        pair_a, pair_b, pair_b, pair_a,
+        ("dummy", 10, 0.5, 1, "tail", "tail", "tail"), ("xota.xmrin", 5, 0.5, 1, "rf", "vgp", "rl")]
 
 
 def shapes_of(cell, layer):

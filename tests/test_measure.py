@@ -302,6 +302,19 @@ def test_startup_known(settle):
     assert st.cycles == pytest.approx(settle + 0.361, abs=2e-3)
 
 
+def test_startup_final_errors():
+    # the last 8 cycles' mean of both held samples, signed, each common mode against its target
+    err = su_errors(9)
+    err["cm1o"][0][-8:] = 0.004
+    err["cm1o"][1][-8:] = 0.002
+    err["cm2i"][1][-4:] = -0.008
+    st = m.startup(sw.startup_record(SU_NCYC, SU_BT, SU_BV, err))
+    assert st.final_err["cm1o"] == pytest.approx(0.003, abs=1e-9)
+    assert st.final_err["cm2o"] == pytest.approx(0.0, abs=1e-9)
+    assert st.final_err["cm1i"] == pytest.approx(0.0, abs=1e-9)
+    assert st.final_err["cm2i"] == pytest.approx(-0.002, abs=1e-9)
+
+
 def test_startup_period_from_the_record():
     # The same record on a 60 ns clock (time scaled by 1.2) takes the same number of cycles.
     w = sw.startup_record(SU_NCYC, SU_BT, SU_BV, su_errors(14))

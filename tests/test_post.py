@@ -178,7 +178,8 @@ def test_startup(tmp_path, capsys, settle):
     rc, out, err = run_main(capsys, "startup", "--dir", str(tmp_path))
     assert rc == 0, err
     figs = parse(out)
-    assert list(figs) == ["cycles"]
+    assert list(figs) == ["cycles", "cm1o_err_mv", "cm2o_err_mv", "cm1i_err_mv", "cm2i_err_mv"]
+    assert all(float(figs[k]) == pytest.approx(0, abs=1e-9) for k in list(figs)[1:])
     # From 792 ns to the p1 rising edge of clock cycle 16 + settle (810.05 ns + 50 ns each).
     assert float(figs["cycles"]) == pytest.approx(settle + 18.05 / 50, abs=2e-3)
 
@@ -238,7 +239,9 @@ def test_missing_column(tmp_path, capsys, monkeypatch):
 
 def test_startup_never_settles(tmp_path, capsys):
     startup_wave(tmp_path, 5, off_at_end=True)
-    fails(capsys, "startup", "--dir", str(tmp_path), match="not settled")
+    # the last cycle's p1 sample is 20 mV off: 1.25 mV over the 16 samples of the last 8 cycles
+    fails(capsys, "startup", "--dir", str(tmp_path),
+          match="final errors cm1o +1.25, cm2o +0, cm1i +0, cm2i +0 mV")
 
 
 # ---------------------------------------------------------------- the command line itself

@@ -29,15 +29,16 @@ Two copies of the integrator are frozen, one in each phase, with the phases tied
 
 | copy | integ1 (stab1) | integ2 (stab2) |
 |---|---|---|
-| phi1, hold | Cs1 top plates on vcmi, bottom plates on 300 ohm to vcm in place of the bootstrapped switch; loads: a real integ2 sampling x1 and 200 fF per side for the summer; feedback factor about 0.85 | Cs2 bottom plates on vcm, top plates on vcmi; 200 fF per side for the summer; feedback factor about 0.6, integ2's worst case |
-| phi2, integrate | Cs1 between the DAC references and the virtual grounds; integ2 frozen in phi2; feedback factor about 0.70 | Cs2 between vcm and the virtual grounds |
+| phi1, hold | Cs1 top plates on vcmi, bottom plates on 300 ohm to vcm in place of the bootstrapped switch; loads: a real integ2 sampling x1 and 200 fF per side for the summer; feedback factor about 0.85 | Cs2 bottom plates on x1 (vcm), top plates on vcmi; 200 fF per side for the summer; feedback factor about 0.6, integ2's worst case |
+| phi2, integrate | Cs1 between the DAC references and the virtual grounds; integ2 frozen in phi2; feedback factor about 0.70 | Cs2 between its shorted bottom plates and the virtual grounds |
 
 The loop is broken at the opp/xp tie by a 0 V probe source (plus terminal on xp) with a current
 injected into opp on each side. Four `.ac` runs (DM voltage, DM current, CM voltage, CM current)
 give the loop gain by Tian's method (`knitpath/stab.py`); the CM loop contains the
 switched-capacitor CMFB. Nodes with no DC path (virtual grounds, CMFB control) get their DC
 through 1 GH inductors from bench servos that hold the state the switched circuit settles to:
-virtual grounds at vcmi with zero differential output, and cmc = vbn + (output CM - vcm). The
+virtual grounds at vcmi with zero differential output, cmc = vbn + (output CM - vcm), and integ2's
+Cs2 bottom plates, shorted and floating in phi2, at x1's common mode. The
 analysis starts at 100 Hz, above the servos' resonance near 3 Hz. The summer appears as 200 fF per
 side to vcm, because its floating top node has no DC path in an AC analysis. The figures are the
 minimum over both phases of the DM and CM phase margins, and the OTA's own gain at 1 kHz.

@@ -24,6 +24,25 @@ Run: benches/comp.sp at tt, ss_cold, ss_hot, ff_cold.
 
 ## Integrators (OTA, CMFB)
 
+**How the OTA is sized** (cir/ota.spice; currents at ib = 20 uA, integ2 runs at half).
+The OTA is a fully differential PMOS-input folded cascode with regulated NMOS cascodes and its own
+bias, all from the ib pin. Polarity: inp rising lifts outp; cmc rising makes the sinks pull harder
+and lowers the output common mode. Currents: tail 120 uA (60 uA an input device), sinks 120 uA a
+side, cascode branches 60 uA a side, boost amplifiers 2 x 10 uA, bias diode 20 uA, PMOS cascode
+bias 10 uA, sink-bias replica 25 uA: 315 uA, 0.38 mW at 1.2 V (0.19 mW at ib = 10 uA). Slew per
+side is about 60 uA / CL. Units: PMOS mirrors are whole numbers of a 10 um / 1 um finger
+(10 uA); NMOS sinks are whole numbers of an 8 um / 2 um finger (20 uA), and the sink replica uses
+the same finger, because the kit's NMOS current per um grows with finger width (an 8 um finger
+carries 1.17 times the current per um of a 4 um one at the same bias, tt). L = 1 to 2 um on every
+current source for output resistance and ratios that move little with Vds.
+Headroom at 1.08 V, ss, -40 C: the input common mode vcmi = 0.25 V plus the pair's 0.57 V of
+|Vgs| puts the tail node at about 0.82 V and leaves 0.26 V for the tail, so the pair's bulk sits on
+the tail in its own n-well (body effect would add about 70 mV of |Vth|). The folded nodes sit at
+the boost devices' Vgs (0.23 V tt, 0.33 V ss_cold), the PMOS sources and cascodes take about
+0.2 V each, so the output is linear from about 0.35 V to vdd - 0.4 V (gain at +-0.22 V
+differential on the first cut: 67 dB tt, 62 dB ss_cold, 50 dB ss_hot, where the PMOS side
+compresses).
+
 **A plain folded cascode gave too little DC gain.**
 Symptom: gm_in x Rout of the first OTA cut was 49-50 dB at tt (budget >= 58 dB typical, locked
 limit 50 dB at every corner).
@@ -365,6 +384,28 @@ ground (about 42 fF, 2 % of Ci1, in parallel with it). Phase margin on the extra
 84.4 deg tt, 85.5 ss_hot, 84.2 ss_cold, 82.2 ff_cold (`signoff run signoff/integ1.toml`,
 2026-12-21), crossover 90 to 125 MHz.
 
+**Fewer fingers in the OTA: the model's finger width is the limit.**
+Symptom: the extracted integ1 had 148 MOS against 56 schematic instances, since every finger is
+its own device, and each is a PSP evaluation at every Newton iteration of every modulator run.
+Cause of the limit: the kit's lv MOS model is fitted for W = 0.15-10 um a finger
+(sg13g2_moslv_parm.lib), and PSP's width scaling runs away beyond it: at the same bias a 20 um PMOS
+finger (L = 1 um) carries 0.78 times the current per um of a 10 um finger and a 30 um finger 0.23
+times (tt; 0.75 and 0.17 at ss_cold), a 24 um NMOS finger (L = 2 um) 1.55 times a 4 um one. Inside
+the range the NMOS current per um still grows with the finger (8 um: 1.17, 12 um: 1.30 times a
+4 um finger, tt), so every ratio keeps equal fingers. The PMOS mirrors (tail, top sources, bias:
+305 um in 10 um units) can't shrink, so about half the devices is out of reach.
+Fix: fingers up to the model's range: input pair 6 -> 10 um (three a half, ABBA, 10 um dummies),
+sinks 4 -> 8 um (each sink and the replica sink on one centroid, positions 0 to 12), NMOS
+cascodes 6 -> 8 um, PMOS cascodes 6.5 -> 9.75 um, the cascode rows' dummies dropped, the reset
+NMOS in one 8 um finger; the replica adds nine. 148 -> 123 MOS (10 -> 6 dummies), 56 -> 63
+schematic instances; 19812 -> 19665 um2 (122.0 x 161.2 um). DRC clean, LVS matched, extracted
+phase margin 84.9 / 87.4 / 89.8 / 82.9 deg (tt / ss_hot / ss_cold / ff_cold; was 84.4 / 85.5 /
+84.2 / 82.1). The loop bench at tt, both versions run side by side
+on a quiet machine: 2.81 -> 2.66 ms a Newton iteration (-5 %), 136019 -> 137357 iterations, 382 ->
+366 s; the modulator has 354 MOS instead of 372, since integ2's schematic gained the replica's seven.
+Runs: `signoff run signoff/integ1.toml`; a scratch deck of single-finger devices against width at
+fixed bias (tt, ss_hot, ss_cold); 2026-12-21.
+
 ## integ1 noise (2026-12-21)
 
 **In-band noise above the 28 uV target.**
@@ -501,6 +542,96 @@ from each plate to vss held it. With all of it, start-up took 1.24, 1.27 and 1.2
 ss_hot and ss_cold, every common mode within 4.2 mV, at 0.66 mW, but the ff_cold startup run
 stopped with "timestep too small" on a clock edge at 2.5 us (1.3 us at reltol 1e-4), so the row
 would still have no figure at ff_cold.
+
+**The start-up common modes, fixed at their cause: the sinks' bias where they balance.**
+Symptom: the note above; in this worktree before the change (extracted integ1, reltol 2e-3) the
+startup bench gave 12.2 cycles at tt and 1.2 at ff_cold and no figure at ss_hot and ss_cold (last
+cycle 11.3 and 12.8 mV off). Mean errors of the last 8 cycles, both phases' samples, in mV, tt /
+ss_hot / ss_cold / ff_cold: integ1 output +6.5 / +11.2 / -8.9 / +2.6, integ1 input +0.6 / +0.9 /
++1.1 / +0.9, integ2 output +1.4 / +5.4 / -1.6 / -0.1, integ2 input -4.5 / -8.3 / +11.7 / 0.0.
+Cause: three parts, each measured.
+1. The refresh capacitors hold vcm - vbn, so the output common mode settles at vcm + (cmc - vbn)
+at full weight, where cmc is the gate voltage at which the sinks carry the top sources plus the
+input devices. The vbn diode ran at Vds = Vgs (0.39 V) against the folded nodes' 0.23-0.33 V, and
+its PMOS unit at vdd - vbn (0.8 V) against the top sources' 0.25 V. An OTA operating point with an
+ideal common-mode servo (cmc driven until the output common mode is vcm) gave cmc - vbn = +3.7 /
++7.3 / -1.6 / +0.4 mV for OTA1.
+2. integ2's input common mode copied x1's error with the opposite sign through Cs2, whose bottom
+plates stepped from x1 to vcm.
+3. At ss_cold the CMFB's n 1 / p 2 um mid-rail transmission gates sit near threshold at 0.5-0.7 V
+and left the refresh capacitors' bottom plates 15-40 mV short of xp, xn and vcm at the end of each
+phase; the shortfall follows x1, so integ1's output common mode wandered with the signal (-0.8 to
+-3.8 mV with 0.1 pF refresh capacitors, -0.3 to -13.8 mV with 0.25 pF). The cmc-side NMOS
+switches' charge adds about +1 mV over 0.1 pF at 1 um.
+Fix:
+1. vbn comes from a replica of one OTA half at a sixth of its current: a top-source unit under a
+cascode at the top cascodes' density (so at the top sources' Vsd), a tail unit feeding an input
+finger split in halves on the two inputs (so at the tail's Vsd; their sum ignores the
+differential input), both into one sink finger whose drain the regulated cascode copy (cascode
+finger, boost finger at half the boost current) holds at the folded nodes' voltage. The same
+servo operating point now gives cmc - vbn = +0.08 / +0.18 / -0.02 / +0.04 mV for OTA1 and within
+0.11 mV for OTA2; the replica sink finger carries the OTA's sink fingers' current within 0.1 %, the
+replica top and tail units the top and tail units' within 0.1 %. A first version with the input
+finger as a diode on the folded node left +1.4 mV at ss_cold: its tail unit sat 75 mV below the
+tail's Vsd. Cost: 15 uA more in OTA1 and 7.5 uA in OTA2 (power 0.632 -> 0.660 mW at tt).
+2. integ2's Cs2 bottom plates are shorted to each other on p2d (one n 8 / p 16 um gate) instead of
+tied to vcm. Alone, that let integ2's input common mode run to +30-35 mV at every corner (schematic
+startup): with the plates' common mode floating in phi2, the switches' charge reaches the virtual
+grounds against only the plates' ~20 fF of parasitics, restored by about 3 % a cycle. A 0.25 pF
+capacitor from each bottom plate to vss holds it (+0.2 to +3.0 mV on the schematic, independent of
+x1's common mode; 0.25 pF more load on x1 in phi1, phi1 crossover 90 -> 73 MHz at tt).
+3. CMFB: bottom-plate gates n 2 / p 4 um, so the refresh settles at ss_cold; cmc-side NMOS
+switches 0.5 um, half the charge on the 0.1 pF refresh capacitors. Tried and not kept (schematic
+startup, four corners): 0.25 pF refresh capacitors with the old gates (-8.6 mV at ss_cold), with
+n 2 / p 4 um gates (still -0.3 to -4.2 mV wandering at ss_cold), and n 4 / p 8 um gates at 0.1 pF
+(their own charge: +4 to +6 mV).
+After (extracted integ1, reltol 2e-3): 1.24 / 1.27 / 1.26 cycles at tt / ss_hot / ss_cold;
+integ1 output +0.4 / +1.4 / -1.6 / +1.1, integ1 input +0.8 / +1.4 / +1.9 / +1.1, integ2 output -1.4
+/ +0.7 / +2.1 / +0.9, integ2 input +2.7 / +3.5 / +4.2 / +3.0 mV (ff_cold over the 48 cycles before
+its stop, below). stab1's operating point puts integ1's output common mode within 0.6 mV of vcm at
+every corner (was +4.0 / +7.5 / -1.5 / +0.8 mV).
+On the circuit of 00b5d99 (the extracted integ1's fingers merged, abstol 1e-9 and vntol 1e-4)
+the ff_cold run stopped no more. The scratch runs on the earlier netlist had stopped at ff_cold
+on a rising clock edge (2.5 us at reltol 2e-3, 1.3 us at 1e-4; the comparator input at the
+decision before 1.3 us was -21 mV, so not a metastable decision): the clock-edge kind of stop of
+the notes above, which any numerical change moves. With the change brought onto 00b5d99, every
+corner, the startup bench's final errors of each common mode (means of the last 8 cycles):
+
+| corner | start-up | integ1 output | integ1 input | integ2 output | integ2 input |
+|---|---|---|---|---|---|
+| tt | 1.2439 cycles | +0.40 mV | +0.90 mV | -1.44 mV | +2.70 mV |
+| ss_hot | 1.2702 | +1.43 | +1.46 | +1.01 | +3.54 |
+| ss_cold | 1.2613 | -1.73 | +1.75 | +2.27 | +4.23 |
+| ff_cold | 1.2285 | +1.02 | +1.03 | +0.79 | +2.95 |
+
+The same change: loop bench no miss at the four corners (x2 steps within 0.07 to 0.84 mV of a2 x1,
+x1 steps within 1.4 to 2.7 mV of 0.25 (u - v)); power 0.6601 mW at tt; OTA1 phase margin 82.9 to
+89.8 deg, DC gain 60.3 to 70.9 dB, common-mode phase margin 86.4 to 94.8 deg; OTA2 78.4 to 81.5
+deg, 66.7 to 73.2 dB, 73.4 to 75.0 deg; integ1 DRC clean, LVS matched, 19,665 um2.
+dc at tt without mismatch: error 0 at both inputs, 635 and 637 iterations a cycle. noise1, in-band
+noise over bins 2 to 1024: 28.5 to 35.9 uV, 1/f 17.2 to 23.0 uV (as before the change).
+swing at reltol 1e-4: tt, ss_hot and ss_cold finished with no miss (held peaks 0.1989, 0.1960,
+0.1802 V), but the ff_cold run stopped on a clock edge at 8.85 us, at node vcm. With abstol 1e-9
+and vntol 1e-4 added, as on the other long benches, all four finished with no miss: held peaks
+0.1990 / 0.1974 / 0.2104 / 0.1799 V (tt / ss_hot / ss_cold / ff_cold), x2 steps within 0.08 to
+0.91 mV of a2 x1, x1 steps within 0.87 to 1.81 mV of 0.25 (u - v), 1699 to 1757 iterations a cycle
+against 1859 to 1905. The tt peak is the same to 0.03 mV and ss_hot's within 1.4 mV; ss_cold's
+moved by 30 mV, inside the spread that a 1 ps shift of the input's phase gave at ss_cold on the
+earlier circuit (0.194 to 0.224 V). swing takes the two options.
+Runs: `signoff sim signoff/knitpath.toml startup|loop|power|stab1|stab2|swing` and `dc --corner tt
+--samples 0`, `signoff run signoff/integ1.toml`, on a scratch worktree of 00b5d99 with the change,
+2026-12-22; the earlier ones `signoff sim signoff/knitpath.toml startup --corner
+tt,ss_hot,ss_cold,ff_cold` (extracted) and with `--schematic` on scratch copies of the cells, a
+scratch OTA operating-point deck with the ideal servo, all 2026-12-21.
+
+**noise1 lost its operating point at ss_hot once integ2's bottom plates floated in phi2.**
+Symptom: "Transient op failed, timestep too small" in noise1 at ss_hot (the other corners and the
+stability benches converged). Cause: integ2 frozen in phi2 leaves its shorted Cs2 bottom plates
+with no DC path but off switches, at the bench's reltol 1e-5 and vntol 1e-9. Fix: a 1 GH servo
+from the plates to vcm in the phi2 copies of noise1, stab1 and stab2, as for the other switched
+nodes; a servo to x1's own common mode (a controlled source) failed stab1's operating point at
+ss_hot, the fixed vcm did not. Run: `signoff sim signoff/knitpath.toml stab1 noise1 --corner
+ss_hot`, then all three benches at the four corners, 2026-12-21.
 
 **The oxide excess in the bootstrapped switch after the clock generator's wiring.**
 Run: `signoff sim signoff/knitpath.toml bootsw --corner C` after the estimated wiring went into
