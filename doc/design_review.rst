@@ -118,7 +118,7 @@ checks named extracted ran while integ1's layout key stood in the modulator conf
      - limits
      - vbn made where the sinks balance (a replica or cascoded diode), refresh capacitors large against their switches' charge, integ2's Cs2 bottom plates shorted to each other in phi2
      - ``benches/startup.sp`` at every corner on the extracted integ1, with every common mode's final error
-     - the start-up row misses at ss_hot and ss_cold (11.3 and 12.8 mV off, CI run of 00b5d99). On a scratch copy cmc - vbn measured +3.7, +7.3, -1.6 and +0.4 mV, and a replica bias settled start-up at tt, ss_hot and ss_cold while the ff_cold run stopped (design notes). **Open**, in ``signoff/pending``
+     - the sinks biased by a replica of one OTA half, integ2's Cs2 plates shorted in phi2 with 0.25 pF anchors, CMFB gates n 2 / p 4 um; the start-up row met in the CI run of 61611ec, 1.23 to 1.27 cycles at every corner, every common mode's final error within 4.3 mV (design notes). **Closed**
    * - DR18
      - the output common mode sits near the top of the OTA's range at 1.08 V
      - limits

@@ -20,12 +20,12 @@ row runs in CI at every corner, the two DC rows included. The typical DC row, th
 stability and power rows and the loop checks are met with integ1 extracted. Open in
 `signoff/pending`: the mismatch DC row, because 5 of its 24 runs stop with ngspice's "timestep
 too small" at the comparator's decision or at a clock edge (after three recorded attempts, design
-notes); the start-up row at ss_hot and ss_cold, where the extracted integ1 leaves the common
-modes 11 to 13 mV off their targets against the 10 mV of the settled definition; the
-bootstrapped switch's oxide row, which a device exceeds by 4 to 7 % during the p1d edges;
+notes); the bootstrapped switch's oxide row, which a device exceeds by 4 to 7 % during the p1d edges;
 integ1's in-band noise, 28.5 to 35.9 uV against the plan's 28 uV, whose route (chopping OTA1) is
-not built into the product yet; and CI's wall time, 88 minutes on this machine against the aim
-of 80.
+not built into the product yet; and CI's wall time, 4809 s in the CI run of 61611ec (2026-12-22)
+against the aim of under 80 minutes. That run also met the start-up row at every corner on the
+extracted integ1 (1.23 to 1.27 cycles, every common mode's final error within 4.3 mV), with 6
+of the 24 mismatch dc runs stopping; the Results below are still those of 00b5d99.
 
 ## Block diagram
 
@@ -45,8 +45,8 @@ of 80.
 | block | file | what it is |
 |---|---|---|
 | bootsw | `cir/bootsw.spice` | bootstrapped NMOS bottom-plate input switch, 0.2 pF boost capacitor, its boost PMOS gated from the capacitor's bottom plate, one per side |
-| integ1 | `cir/integ1.spice` (+ `ota`, `cmfb`), drawn by `layout/integ1.py` | first integrator: PMOS-input folded-cascode OTA with regulated NMOS cascodes, switched-capacitor CMFB, DAC and differential reset switches; 127 x 156 um |
-| integ2 | `cir/integ2.spice` (+ `ota`, `cmfb`) | second integrator, the same OTA at half the bias current |
+| integ1 | `cir/integ1.spice` (+ `ota`, `cmfb`), drawn by `layout/integ1.py` | first integrator: PMOS-input folded-cascode OTA with regulated NMOS cascodes and its sinks biased by a replica of one OTA half, switched-capacitor CMFB, DAC and differential reset switches; 122 x 161 um |
+| integ2 | `cir/integ2.spice` (+ `ota`, `cmfb`) | second integrator, the same OTA at half the bias current; Cs2's bottom plates shorted to each other in phi2, so x1's common mode does not reach its input |
 | summer | `cir/summer.spice` | passive switched-capacitor summer, top nodes reset to vdd on phi2, 50 fF hold capacitors on the x1 and x2 bottom plates |
 | comparator | `cir/comparator.spice` | StrongARM latch, NOR SR latch (dout) and NOR DAC latch set by the StrongARM's decided outputs, DAC selects, estimated wiring |
 | clkgen | `cir/clkgen.spice` | non-overlapping two-phase generator with delayed phases and the comparator clock, estimated wiring |
