@@ -468,7 +468,8 @@ def startup(wave, tol: float = CM_TOL, hold: float = HOLD_BEFORE) -> Startup:
 
 
 __all__ = [
-    "DISCARD", "N_DC", "N_SWING", "N_LOOP", "HOLD_BEFORE", "CM_TOL", "CM_FINAL", "VDD_SETTLED", "CM_TARGETS",
+    "DISCARD", "N_DC", "N_SWING", "N_LOOP", "HOLD_BEFORE", "CM_TOL", "CM_FINAL", "VDD_SETTLED",
+    "CM_TARGETS",
     "MeasureError", "WaveError", "crossings", "sample", "half_supply", "edges", "Cycles",
     "reset_release", "frame_cycles", "cycles_after_reset", "need_cycles", "bits", "bit_mean",
     "dc_error", "held_instants", "peak_abs", "Swing", "swing", "final_held", "supply_up_time",
