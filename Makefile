@@ -9,7 +9,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all test build layout layout-png sim dc-all signoff integ1 crossings blocks bench-% clean
+.PHONY: all test build layout layout-png sim dc-all signoff integ1 crossings blocks bench-% model sweep dec flow clean
 
 all: test build
 
@@ -68,6 +68,27 @@ blocks: bench-clk bench-comp bench-bootsw bench-step1 bench-noise1
 
 bench-%: build/gds/integ1.gds build/extracted/integ1_merged.spice
 	signoff sim $(CFG) $* --corner $(CORNER)
+
+# the real-number model at one corner: block benches, parameter file, SNDR and SFDR (a few minutes)
+model: build/gds/integ1.gds build/extracted/integ1_merged.spice
+	signoff sim $(CFG) model --corner $(CORNER)
+
+# longer model records at one corner, from that corner's parameter file: SNDR against level and
+# tone frequency, the dc transfer, and the datasheet's plots (about 4 minutes after `make model`)
+# (signoff sim exits non-zero on a missed row; a run that wrote no parameter file fails the sweep)
+sweep: build/gds/integ1.gds build/extracted/integ1_merged.spice
+	-signoff sim $(CFG) model --corner $(CORNER)
+	$(PYTHON) -m knitpath.sweep build/signoff/knitpath.sim.model/spec/model/$(CORNER)/parameters.txt \
+	  build/sweep/$(CORNER) doc/plots
+
+# the decimator: word-by-word bench on the model's bitstream and the reset test (Icarus)
+dec:
+	$(PYTHON) -m knitpath.dec bench --dir build/dec
+	$(PYTHON) -m knitpath.dec reset --dir build/dec
+
+# the decimator through the stock OpenROAD flow, slow and fast corners (about 7 minutes, one core)
+flow:
+	$(PYTHON) -m knitpath.flow
 
 clean:
 	rm -rf build spec

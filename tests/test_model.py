@@ -1,0 +1,131 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from knitpath import ideal
+from knitpath import model as m
+
+NEEDS_ICARUS = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
+                                  reason="Icarus is not on PATH")
+
+IDEAL = {
+    "vref": 0.5, "a1": 0.25, "a2": 0.5, "c1": 8.0, "c2": 8.0, "beta1": 0.7, "beta2": 0.6,
+    "kick": 0.0, "tau1": 1e-9, "slew1": 1e12, "t_phase": 23e-9, "x1_limit": 10.0, "offset": 0.0,
+    "h0": 0.0, "h1": 1.0, "h2": 0.0, "h3": 0.0, "sigma_ph1": 0.0, "sigma_ph2": 0.0,
+    "sigma_flicker": 0.0, "gain2": 1e12, "gain_points": 2, "gain_x0": -1.0, "gain_a0": 1e12,
+    "gain_x1": 1.0, "gain_a1": 1e12, "seed": 1,
+}
+
+
+def test_cap_ratios_from_a_netlist():
+    text = """.subckt integ1 csp xp
+X1 tp csp cap_cmim l=10u w=10u
+X2 csp tp cap_cmim l=10u w=10u
+x3 xp vgp cap_cmim w=20u l=20u
+.ends
+.subckt summer cmp
+xa cmp bffp cap_cmim w=5u l=5u
+xb cmp b1p cap_cmim w=10u l=20u
+.ends
+"""
+    areas = m.cap_areas(text)
+    assert m.ratio(areas, "integ1", ("tp", "csp"), ("xp", "vgp")) == pytest.approx(0.5)
+    assert m.ratio(areas, "summer", ("cmp", "b1p"), ("cmp", "bffp")) == pytest.approx(8.0)
+    with pytest.raises(m.ModelError):
+        m.ratio(areas, "integ2", ("tp", "bp"), ("xp", "vgp"))
+    with pytest.raises(m.ModelError):
+        m.ratio(areas, "summer", ("cmp", "b2p"), ("cmp", "bffp"))
+
+
+def test_figures_skip_words_and_garbage():
+    fig = m.figures("pm_deg = 61.5\nsome words\nx = nan\nbad = 1.2.3\n  y=2e-3\n")
+    assert fig["pm_deg"] == 61.5 and fig["y"] == 2e-3 and math.isnan(fig["x"])
+    assert "bad" not in fig
+    with pytest.raises(m.ModelError):
+        m.need(fig, "b", "x")
+    with pytest.raises(m.ModelError):
+        m.need(fig, "b", "missing")
+
+
+def test_gain_table_orders_points_and_converts_db():
+    x, a = m.gain_table({"gain_db_p020": 40.0, "gain_db_m020": 20.0, "gain_db_000": 60.0,
+                         "gain_db_at0": 60.0, "range_v": 0.2})
+    assert list(x) == [-0.2, 0.0, 0.2]
+    assert list(a) == pytest.approx([10.0, 1000.0, 100.0])
+
+
+def test_switch_polynomial_recovers_a_cubic():
+    u = np.linspace(-0.354, 0.354, 9)
+    held = 0.001 + 0.98 * u + 0.01 * u ** 2 - 0.05 * u ** 3
+    fig = {f"level_{k}": float(v) for k, v in enumerate(u)}
+    fig.update({f"held_{k}": float(v) for k, v in enumerate(held)})
+    assert m.switch_polynomial(fig) == pytest.approx([0.001, 0.98, 0.01, -0.05], abs=1e-9)
+    del fig["held_3"]
+    with pytest.raises(m.ModelError):
+        m.switch_polynomial(fig)
+
+
+def test_deck_drops_netlist_cells_and_inlines_the_rest(tmp_path):
+    root = tmp_path
+    (root / "cir").mkdir()
+    (root / "benches").mkdir()
+    (root / "cir" / "a.spice").write_text(".subckt a x\n.ends\n")
+    (root / "cir" / "top.spice").write_text(".subckt top x\nxa x a\n.ends\n")
+    (root / "benches" / "fix.inc").write_text(".include cir/a.spice\n.include cir/top.spice\nv1 x 0 1\n")
+    (root / "benches" / "b.sp").write_text("title\n.include benches/fix.inc\n.end\n")
+    lines = m.deck_body(root / "benches" / "b.sp", {"a"}, root)
+    assert lines == ["title", ".subckt top x", "xa x a", ".ends", "v1 x 0 1", ".end"]
+    (root / "benches" / "c.sp").write_text("title\n.include cir/missing.spice\n")
+    with pytest.raises(m.ModelError):
+        m.deck_body(root / "benches" / "c.sp", {"a"}, root)
+
+
+@NEEDS_ICARUS
+def test_ideal_parameters_give_the_ideal_loop(tmp_path):
+    exe = m.compile_model(tmp_path)
+    n = 400
+    run = m.sine_run(n, 0.3, 0.01, 0, 1)
+    rows = m.run_model(exe, IDEAL, run, tmp_path / "held.txt")
+    u = 0.3 * np.sin(2 * np.pi * 0.01 * np.arange(n))
+    ref = ideal.run(u, vref=0.5)
+    assert np.array_equal(rows[:, 1].astype(int), ref.v)
+    assert rows[:, 2] == pytest.approx(ref.x1[:-1], abs=1e-9)
+    assert rows[:, 3] == pytest.approx(ref.x1[1:], abs=1e-9)
+
+
+@NEEDS_ICARUS
+def test_replay_follows_the_given_bits_and_a_kick_slows_settling(tmp_path):
+    exe = m.compile_model(tmp_path)
+    u = np.full(6, 0.1)
+    bits = np.array([1, -1, 1, 1, -1, -1])
+    replay = tmp_path / "in.txt"
+    replay.write_text("".join(f"{a} {b}\n" for a, b in zip(u, bits)))
+    run = {"mode": "replay", "replay": replay, "x1_start": 0.02, "x2_start": 0}
+    rows = m.run_model(exe, IDEAL, run, tmp_path / "held.txt")
+    x1 = 0.02 + np.cumsum(0.25 * (u - 0.5 * bits))
+    assert list(rows[:, 1]) == list(bits)
+    assert rows[:, 3] == pytest.approx(x1, abs=1e-9)
+    slow = {**IDEAL, "kick": 0.5, "slew1": 5e6}
+    rows = m.run_model(exe, slow, run, tmp_path / "held2.txt")
+    assert abs(rows[0, 3] - x1[0]) > 0.05
+
+
+@NEEDS_ICARUS
+def test_model_run_fails_on_a_missing_parameter_or_file(tmp_path):
+    exe = m.compile_model(tmp_path)
+    partial = {k: v for k, v in IDEAL.items() if k != "kick"}
+    with pytest.raises(m.ModelError):
+        m.run_model(exe, partial, m.sine_run(10, 0.1, 0.01, 0, 1), tmp_path / "h.txt")
+    run = {"mode": "replay", "replay": tmp_path / "none.txt", "x1_start": 0, "x2_start": 0}
+    with pytest.raises(m.ModelError):
+        m.run_model(exe, IDEAL, run, tmp_path / "h2.txt")
+
+
+def test_bench_without_signoff_environment_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert m.main(["model", "--dir", str(tmp_path)]) == 1
+    assert "=" not in capsys.readouterr().out
