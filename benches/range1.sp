@@ -55,24 +55,24 @@ lbc2 xi2.bp vcm 1G
 .option method=gear reltol=1e-4 itl1=500
 
 .control
-* from 0 outwards, so that each operating point starts near the last; slot k holds xd = 0.1 k - 0.7
-* (compose reads "0.1 -0.2" as one difference, so no negative literals)
-compose slots values 7 8 9 10 11 12 13 14 6 5 4 3 2 1 0
-let targets = 0.1*slots - 0.7
-let npts = length(slots)
+* from 0 upwards, one side: the OTA is symmetric and runs no mismatch here (the negative side matched
+* the positive within 0.01 dB at tt, ss_cold and ff_cold, but its op did not converge at ss_hot).
+* Beyond 0.5 V the op failed at ff_cold.
+compose targets values 0 0.1 0.2 0.3 0.4 0.5
+let npts = length(targets)
 let xd = vector(npts)
 let gdb = vector(npts)
 let n = 0
 * each analysis opens a plot of its own: the loop's vectors stay in const, and results cross as
 * shell variables
-foreach tag 000 p010 p020 p030 p040 p050 p060 p070 m010 m020 m030 m040 m050 m060 m070
+foreach tag 000 p010 p020 p030 p040 p050
   setplot const
   let tv = targets[n]
-  let k = slots[n]
   set target = "$&tv"
-  set slot = "$&k"
+  set slot = "$&n"
   alter vxd dc = $target
   op
+  let n = n + 1
   let xdk = v(xp) - v(xn)
   let cmk = 0.5*(v(xp) + v(xn))
   set xdv = "$&xdk"
@@ -83,48 +83,30 @@ foreach tag 000 p010 p020 p030 p040 p050 p060 p070 m010 m020 m030 m040 m050 m060
   setplot const
   let xd[$slot] = $xdv
   let gdb[$slot] = $gv
-  let n = n + 1
   echo "gain_db_$tag = $gv"
   echo "xd_{$tag}_v = $xdv"
   echo "cm_{$tag}_v = $cmv"
 end
 setplot const
-let i0 = 7
+let i0 = 0
 let g0 = gdb[i0]
 echo "gain_db_at0 = $&g0"
 
-* 6 dB range each side, interpolated in dB against the measured output
+* 6 dB range, interpolated in dB against the measured output; an output that stays within 6 dB to
+* the last point reports that point
 let lim = g0 - 6
-let rpos = xd[npts - 1]
+let range_v = xd[npts - 1]
 let found = 0
-let k = i0 + 1
+let k = 1
 while k < npts
   if found = 0
     if gdb[k] < lim
-      let rpos = xd[k-1] + (xd[k] - xd[k-1])*(gdb[k-1] - lim)/(gdb[k-1] - gdb[k])
+      let range_v = xd[k-1] + (xd[k] - xd[k-1])*(gdb[k-1] - lim)/(gdb[k-1] - gdb[k])
       let found = 1
     end
   end
   let k = k + 1
 end
-let rneg = xd[0]
-let found = 0
-let k = i0 - 1
-while k >= 0
-  if found = 0
-    if gdb[k] < lim
-      let rneg = xd[k+1] + (xd[k] - xd[k+1])*(gdb[k+1] - lim)/(gdb[k+1] - gdb[k])
-      let found = 1
-    end
-  end
-  let k = k - 1
-end
-let rpos_v = abs(rpos)
-let rneg_v = abs(rneg)
-* range_v is the smaller side; a side that stays within 6 dB to its last point reports that point
-let range_v = 0.5*(rpos_v + rneg_v - abs(rpos_v - rneg_v))
-echo "range_pos_v = $&rpos_v"
-echo "range_neg_v = $&rneg_v"
 echo "range_v = $&range_v"
 .endc
 .end

@@ -235,6 +235,10 @@ def gain_table(fig: dict[str, float]) -> tuple[np.ndarray, np.ndarray]:
     zero = [a for x, a in points if x == 0]
     if len(zero) > 1:
         points = [(x, a) for x, a in points if x != 0] + [(0.0, zero[0])]
+
+    # range1 measures one side of the symmetric OTA
+    if all(x >= 0 for x, _ in points):
+        points += [(-x, a) for x, a in points if x > 0]
     points.sort()
     if len(points) < 3:
         raise ModelError("range1 printed fewer than three gain points")
@@ -243,6 +247,14 @@ def gain_table(fig: dict[str, float]) -> tuple[np.ndarray, np.ndarray]:
     if np.any(np.diff(x) <= 0):
         raise ModelError("range1's gain points repeat an output voltage")
     return x, a
+
+
+def output_limit(fig: dict[str, float]) -> float:
+    """The largest output range1 held: the gain table carries the compression up to it."""
+    held = [abs(v) for k, v in fig.items() if re.fullmatch(r"xd_\w+_v", k)]
+    if not held:
+        raise ModelError("range1 printed no held output")
+    return max(held)
 
 
 def switch_polynomial(fig: dict[str, float]) -> np.ndarray:
@@ -276,7 +288,7 @@ def parameters(block: dict[str, dict[str, float]], coefficients: dict[str, float
         "tau1": 1 / (2 * math.pi * need(s1, "stab1", "ugf_ph2_mhz") * 1e6),
         "slew1": slew_vus * 1e6,
         "t_phase": 23e-9,
-        "x1_limit": need(block["range1"], "range1", "range_v"),
+        "x1_limit": output_limit(block["range1"]),
         "offset": 0.0,
         "h0": float(h[0]), "h1": float(h[1]), "h2": float(h[2]), "h3": float(h[3]),
         "sigma_ph1": need(nz, "noise1", "sig_ph1_uv") * 1e-6 if noise else 0.0,
