@@ -22,13 +22,13 @@ checks named extracted ran while integ1's layout key stood in the modulator conf
      - limits
      - band bins 2 to N/(2 OSR) computed from N and OSR
      - ``tests/test_spectrum.py``: a spur at bin 900 is found, a synthetic f^4 floor within 0.2 dB, a halved band or doubled OSR fails
-     - code and tests done; the model that uses them comes later
+     - the model bench measures SNDR and SFDR with it at every corner (CI run of a9fa1ca, 2026-12-22)
    * - DR2
      - the SNDR budget claimed margin it does not have
      - budgets, limits
      - the noise target of 28 uV in band; the model's SNDR at every corner
      - model SNDR rows; a make target at 85 C with bcs capacitors
-     - waits for the model. integ1's in-band noise is 31 to 39 uV (DR3), so the sndr row is expected to miss by about 1 dB
+     - model SNDR 69.26 (ss_hot) to 69.84 dB (tt) against 70 and SFDR 80.57 to 84.34 dBc against 78 (CI run of a9fa1ca) at -3 dBFS; the ideal loop gives 70.39 dB at the same tone, so noise, leakage and settling have 0.4 dB between them. **Open**, pending with its figures; the 85 C record with bcs capacitors is not built (``signoff/pending``)
    * - DR3
      - OTA noise taken in band, not sampled
      - budgets
@@ -69,8 +69,8 @@ checks named extracted ran while integ1's layout key stood in the modulator conf
      - the model-against-transistors swing compared two chaotic records
      - limits
      - the model replays the transistor run's own input and bits from its x1 at cycle 32
-     - the agree bench
-     - waits for the model; ``knitpath.post swing`` writes the bits and held states it needs
+     - the swing bench's post (``python3 -m knitpath.model swing``), because signoff takes agree.swing_err_pct only from a bench named agree, which would simulate the swing record again
+     - 2.37 % tt, 1.51 % ss_hot, 0.47 % ss_cold, 1.47 % ff_cold against 10 (CI run of a9fa1ca, 2026-12-22). The row stays pending with a ``tool:`` reason
    * - DR10
      - a first-order loop (x2 path dead) passes every transistor row
      - ordinary operation
@@ -87,8 +87,8 @@ checks named extracted ran while integ1's layout key stood in the modulator conf
      - the decimator's 19-bit output wraps at positive full scale
      - limits
      - bits as +-1, a 20-bit two's complement output
-     - the decimator bench with runs of 190 ones and zeros
-     - waits for the decimator
+     - ``tb/sinc3_tb.sv`` on the model's bitstream with runs of 400 ones and 400 zeros, against a direct convolution; planted fault ``tests/faults/comb_delay.patch``
+     - 0 failures in 3082 words, both full-scale words compared (``python3 -m knitpath.dec bench``, 2026-12-22); the comb fault fails every word
    * - DR13
      - the summer's common mode against the comparator's NMOS pair
      - limits
@@ -136,7 +136,7 @@ checks named extracted ran while integ1's layout key stood in the modulator conf
      - budgets
      - loop, startup and power at the dc bench's options; swing's options from runs at every corner; the longest runs first; fewer devices
      - the CI run's wall time and each bench's CPU time in the README
-     - loop, startup and power at the dc options with the same figures; swing kept at reltol 1e-4 (every other setting tried stopped or moved the held peaks); trtol 14 and a clock-generator cut not taken (stops); the extracted integ1's fingers merged, 31 % less CPU a cycle with the same figures. CI of 00b5d99: 5287 s against 6846 s for 015f2ae, above the 80-minute aim because the swing runs start after the dc runs (design notes). **Open**, in ``signoff/pending``
+     - loop, startup and power at the dc options with the same figures; swing kept at reltol 1e-4 (every other setting tried stopped or moved the held peaks); trtol 14 and a clock-generator cut not taken (stops); the extracted integ1's fingers merged, 31 % less CPU a cycle with the same figures. CI of 00b5d99: 5287 s against 6846 s for 015f2ae, above the 80-minute aim because the swing runs start after the dc runs (design notes). CI of a9fa1ca, with the model, the decimator and the flow: 5987 s; the swing row and model_swing can't share one run in signoff (a figure comes only from the bench named in the row), so the swing bench prints the agreement. **Open**, in ``signoff/pending``
    * - DR21
      - the integrating capacitors' bottom plates sit on the virtual grounds
      - ordinary operation (lesser)

@@ -129,3 +129,27 @@ def test_bench_without_signoff_environment_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert m.main(["model", "--dir", str(tmp_path)]) == 1
     assert "=" not in capsys.readouterr().out
+
+
+def test_one_sided_gain_table_is_mirrored():
+    x, a = m.gain_table({"gain_db_000": 60.0, "gain_db_p010": 54.0, "gain_db_p020": 40.0})
+    assert list(x) == [-0.2, -0.1, 0.0, 0.1, 0.2]
+    assert a[0] == pytest.approx(a[-1]) and a[1] == pytest.approx(a[3])
+
+
+def test_output_limit_is_the_largest_held_output():
+    fig = {"xd_000_v": 0.0, "xd_p040_v": 0.399, "xd_p050_v": 0.4999, "range_v": 0.156}
+    assert m.output_limit(fig) == pytest.approx(0.4999)
+    with pytest.raises(m.ModelError):
+        m.output_limit({"range_v": 0.156})
+
+
+def test_run_env_takes_the_header_from_the_deck(tmp_path):
+    (tmp_path / "run.sp").write_text("* run at tt\n.lib models mos_tt\n.temp 27\n.include cells.spice\nv1 a 0 1\n")
+    (tmp_path / "cells.spice").write_text(".subckt x a\n.ends\n")
+    env = m.run_env(tmp_path)
+    assert env.header.read_text() == "* run at tt\n.lib models mos_tt\n.temp 27\n"
+    assert env.netlist == (tmp_path / "cells.spice").resolve()
+    (tmp_path / "run.sp").write_text("* no include\n")
+    with pytest.raises(m.ModelError):
+        m.run_env(tmp_path)

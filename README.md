@@ -12,20 +12,23 @@ and the references come from the bench.
 The first integrator is drawn (`layout/integ1.py`, kit PCells) and signed off on its own: DRC,
 LVS and its phase margin on the extracted netlist (`signoff/integ1.toml`). Every modulator bench
 simulates its extracted netlist (capacitance only, each device's fingers merged into one instance); the other blocks are schematics, with
-estimated wiring in the comparator and the clock generator and between blocks. The real-number
-model, the sinc3 decimator and the datasheet come later (see `signoff/pending`).
+estimated wiring in the comparator and the clock generator and between blocks. A real-number
+model of the loop (`model/knitpath_model.sv`, on Icarus) takes its parameters from block benches at
+each corner and gives the SNDR and SFDR rows; a sinc3 filter (`rtl/sinc3.sv`) decimates the
+bitstream by 64 and goes through the stock OpenROAD flow on sg13g2_stdcell. The datasheet is
+`doc/datasheet.md`.
 
-**Status.** The modulator's sign-off is OPEN, not signed off; integ1's is PASS. Every transistor
-row runs in CI at every corner, the two DC rows included. The typical DC row, the swing,
-stability and power rows and the loop checks are met with integ1 extracted. Open in
-`signoff/pending`: the mismatch DC row, because 5 of its 24 runs stop with ngspice's "timestep
-too small" at the comparator's decision or at a clock edge (after three recorded attempts, design
-notes); the bootstrapped switch's oxide row, which a device exceeds by 4 to 7 % during the p1d edges;
-integ1's in-band noise, 28.5 to 35.9 uV against the plan's 28 uV, whose route (chopping OTA1) is
-not built into the product yet; and CI's wall time, 4809 s in the CI run of 61611ec (2026-12-22)
-against the aim of under 80 minutes. That run also met the start-up row at every corner on the
-extracted integ1 (1.23 to 1.27 cycles, every common mode's final error within 4.3 mV), with 6
-of the 24 mismatch dc runs stopping; the Results below are still those of 00b5d99.
+**Status.** The modulator's sign-off is OPEN, not signed off; integ1's is PASS. Every row of the
+specification runs in CI: the transistor rows at every corner with integ1 extracted, the model's
+rows at every corner from that corner's block benches, and the decimator's bench, reset test and
+flow. Met: the typical dc row, the swing, stability, start-up and power rows, the loop checks,
+SFDR, and every decimator and flow row. Open in `signoff/pending`: the mismatch dc row (6 of its
+24 runs stop with ngspice's "timestep too small"), the model's SNDR (69.26 to 69.84 dB against
+70), the model-against-transistors row, which signoff can serve only with a second transistor run
+of the swing record (the swing bench prints the figure instead, 0.47 to 2.37 % against 10), the
+bootstrapped switch's oxide row, integ1's in-band noise at the crossings, and CI's wall time,
+5987 s against the aim of 80 minutes. The datasheet (`doc/datasheet.md`) has the results with
+their sources and margins.
 
 ## Block diagram
 
@@ -55,64 +58,61 @@ of the 24 mismatch dc runs stopping; the Results below are still those of 00b5d9
 
 ## Results
 
-From the CI run of 2026-12-22 on a clean clone of commit 00b5d99 (`HOME` empty, `bash .ci/run`,
+From the CI run of 2026-12-22 on a clean clone of commit a9fa1ca (`HOME` empty, `bash .ci/run`,
 `signoff run signoff/knitpath.toml`, every corner): `SIGNOFF OPEN knitpath (not signed off)`,
-every failure a row of `signoff/pending`, in 5287 s. The rows whose benches hold integ1 (dc,
-swing, loop, power, startup, stab1) simulated its **extracted** netlist, with each device's
-fingers merged into one instance; the second OTA's rows and the bootstrapped switch's row come
-from **schematics** only; every other block is a schematic in every row. Rows whose part is not
-built yet (the model, the decimator, its flow) read as not measured. The same run gave
-`SIGNOFF PASS integ1` for the drawn first integrator: zero DRC errors, an LVS match and its phase
-margin on the extracted netlist, 82.2 to 85.5 deg against 55 (area 19,812 um2).
+every failure a row of `signoff/pending`, in 5987 s. The rows whose benches hold integ1 (dc,
+swing, loop, power, startup, stab1) simulated its **extracted** netlist with each device's
+fingers merged into one instance; the second OTA's and the bootstrapped switch's rows come from
+**schematics**; the model's rows come from the **model**, with parameters from block benches at
+the same corner through the same netlists. The same run gave `SIGNOFF PASS integ1` (zero DRC
+errors, an LVS match, the phase margin on the extracted netlist). The planted faults were all
+caught: the OTA's cascode bias on a wrong net by ota2_gain, the open x2 switch of the summer by
+loop_misses, the bootstrapped switch's boost capacitor returned to vss by sfdr, the comb delay of
+two by dec_bench, and the missing Ci1 unit by LVS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | bitstream mean error, 512 cycles after 32 discarded, DC input dcin of FS, typical | at most 0.02 | 0 | FS | tt dcin=0.5 | 0 | 0 | met, integ1 extracted |
-| bitstream mean error, every corner with fixed-seed mismatch | at most 0.03 |  | FS |  |  |  | not measured |
-| first-integrator differential output, peak over 256 cycles of a -2 dBFS 78 kHz sine | at most 0.3 | 0.21114 | V | ff_cold | 0.19386 | 0.21114 | met, integ1 extracted |
-| first OTA, differential loop phase margin with its integrator load | at least 55 | 82.147 | deg | ff_cold | 82.147 | 85.499 | met, integ1 extracted |
-| first OTA, DC gain with its integrator load | at least 50 | 59.867 | dB | ss_hot | 59.867 | 71.21 | met, integ1 extracted |
-| first OTA, common-mode (switched-capacitor CMFB) loop phase margin | at least 55 | 83.931 | deg | ff_cold | 83.931 | 93.706 | met, integ1 extracted |
-| second OTA, differential loop phase margin with its integrator load | at least 55 | 78.059 | deg | ff_cold | 78.059 | 81.013 | met on the schematic |
-| second OTA, DC gain with its integrator load | at least 50 | 66.272 | dB | ss_hot | 66.272 | 73.416 | met on the schematic |
-| second OTA, common-mode (switched-capacitor CMFB) loop phase margin | at least 55 | 74.315 | deg | ff_cold | 74.315 | 75.67 | met on the schematic |
-| clock cycles from the supply reaching 90% until the modulator is settled, within the 32 discarded cycles | at most 32 |  | cycles |  |  |  | **missed** at ss_hot and ss_cold (common modes not settled, no figure); 12.244 at tt and 1.2285 at ff_cold, integ1 extracted |
-| total power from the supply, bias current included, modulator running | at most 1.6 | 0.6314 | mW | tt | 0.6314 | 0.6314 | met, integ1 extracted |
-| model SNDR at -3 dBFS, thermal part estimated from .noise | at least 70 |  | dB |  |  |  | not measured |
-| model SFDR at -3 dBFS | at least 78 |  | dBc |  |  |  | not measured |
-| model SNDR at -3 dBFS, stretch | at least 74 |  | dB |  |  |  | not measured (stretch) |
-| model SFDR at -3 dBFS, stretch | at least 85 |  | dBc |  |  |  | not measured (stretch) |
-| model against transistors: peak first-integrator swing, relative difference | at most 10 |  | % |  |  |  | not measured |
-| self-checking decimator bench: output words that differ from the reference | at most 0 |  | words |  |  |  | not measured |
-| decimator bench: output words compared | at least 256 |  | words |  |  |  | not measured |
-| Icarus reset test: cycles after reset with an unknown output bit | at most 0 |  | cycles |  |  |  | not measured |
-| Icarus reset test: cycles checked after reset | at least 256 |  | cycles |  |  |  | not measured |
-| stock OpenROAD flow: violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| setup slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| bitstream mean error, every corner with fixed-seed mismatch | at most 0.03 |  | FS |  |  |  | **not measured**: 6 of 24 runs stop; the 18 others give 0 or 0.0039 FS |
+| first-integrator differential output, peak over 256 cycles of a -2 dBFS 78 kHz sine | at most 0.3 | 0.21041 | V | ss_cold | 0.17992 | 0.21041 | met, integ1 extracted |
+| first OTA, differential loop phase margin with its integrator load | at least 55 | 82.9 | deg | ff_cold | 82.9 | 89.754 | met, integ1 extracted |
+| first OTA, DC gain with its integrator load | at least 50 | 60.293 | dB | ss_hot | 60.293 | 70.927 | met, integ1 extracted |
+| first OTA, common-mode (switched-capacitor CMFB) loop phase margin | at least 55 | 86.38 | deg | ff_cold | 86.38 | 94.847 | met, integ1 extracted |
+| second OTA, differential loop phase margin with its integrator load | at least 55 | 78.388 | deg | ff_cold | 78.388 | 81.487 | met on the schematic |
+| second OTA, DC gain with its integrator load | at least 50 | 66.657 | dB | ss_hot | 66.657 | 73.214 | met on the schematic |
+| second OTA, common-mode (switched-capacitor CMFB) loop phase margin | at least 55 | 73.409 | deg | ff_cold | 73.409 | 74.959 | met on the schematic |
+| clock cycles from the supply reaching 90% until the modulator is settled, within the 32 discarded cycles | at most 32 | 1.2702 | cycles | ss_hot | 1.2285 | 1.2702 | met, integ1 extracted |
+| total power from the supply, bias current included, modulator running | at most 1.6 | 0.66007 | mW | tt | 0.66007 | 0.66007 | met, integ1 extracted |
+| model SNDR at -3 dBFS, thermal part estimated from .noise | at least 70 | 69.256 | dB | ss_hot | 69.256 | 69.845 | **missed**, model, parameters from benches with integ1 extracted |
+| model SFDR at -3 dBFS | at least 78 | 80.569 | dBc | ss_hot | 80.569 | 84.337 | met, model, parameters from benches with integ1 extracted |
+| model SNDR at -3 dBFS, stretch | at least 74 | 69.256 | dB | ss_hot | 69.256 | 69.845 | missed, model (stretch) |
+| model SFDR at -3 dBFS, stretch | at least 85 | 80.569 | dBc | ss_hot | 80.569 | 84.337 | missed, model (stretch) |
+| model against transistors: peak first-integrator swing, relative difference | at most 10 |  | % |  |  |  | **not measured** by signoff (no agree bench); the swing bench prints 0.47 to 2.37 % |
+| self-checking decimator bench: output words that differ from the reference | at most 0 | 0 | words | tt | 0 | 0 | met |
+| decimator bench: output words compared | at least 256 | 3082 | words | tt | 3082 | 3082 | met |
+| Icarus reset test: cycles after reset with an unknown output bit | at most 0 | 0 | cycles | tt | 0 | 0 | met |
+| Icarus reset test: cycles checked after reset | at least 256 | 300 | cycles | tt | 300 | 300 | met |
+| stock OpenROAD flow: violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
+| setup slack at the slow corner, 5% derate | at least 0 | 38.028 | ns | tt | 38.028 | 38.028 | met |
+| hold slack at the slow corner, 5% derate | at least 0 | 0.433 | ns | tt | 0.433 | 0.433 | met |
+| setup slack at the fast corner, 5% derate | at least 0 | 39.217 | ns | tt | 39.217 | 39.217 | met |
+| hold slack at the fast corner, 5% derate | at least 0 | 0.1823 | ns | tt | 0.1823 | 0.1823 | met |
 | loop bench: decisions against sign(u + 8 x1 + 8 x2) from the held states, outside the band | at most 0 | 0 | decisions | tt | 0 | 0 | met, integ1 extracted |
 | loop bench: second-integrator steps off a2 x1 by more than the band | at most 0 | 0 | cycles | tt | 0 | 0 | met, integ1 extracted |
 | swing bench: decisions against sign(u + 8 x1 + 8 x2) from the held states, outside the band | at most 0 | 0 | decisions | tt | 0 | 0 | met, integ1 extracted |
 | swing bench: second-integrator steps off a2 x1 by more than the band | at most 0 | 0 | cycles | tt | 0 | 0 | met, integ1 extracted |
-| bootstrapped switch: largest abs(Vgs) or abs(Vgd) of any device over 0.35-0.85 V, against vdd | at most 1 | 1.0668 | x vdd | ss_cold | 1.0361 | 1.0668 | missed on the schematic |
+| bootstrapped switch: largest abs(Vgs) or abs(Vgd) of any device over 0.35-0.85 V, against vdd | at most 1 | 1.0668 | x vdd | ss_cold | 1.0361 | 1.0668 | **missed on the schematic** |
 
-Margins to the limits: the held swing 0.089 V under 0.3 V (0.211 V at ff_cold and tt), the
-phase margins 19 to 27 deg above 55 on both OTAs, the DC gains 9.9 and 16.3 dB above 50, power
-0.63 mW, 0.97 mW under 1.6 mW. The typical DC row holds both inputs (dcin = 0.5 and -0.25, error
-0 at each). Of the 24 mismatch runs, 19 finished with an error of 0 to 0.0078 FS (two output
-bits in 512) against 0.03, and 5 stopped (2 at ss_cold, 3 at ff_cold; `signoff/pending`).
-Start-up is met at tt (12.2 cycles) and ff_cold (1.2); at ss_hot and ss_cold the common modes
-end 11.3 and 12.8 mV from their targets, outside the 10 mV of the settled definition, so no
-figure is given there (`signoff/pending`). The planted faults were caught: the OTA's cascode
-bias on a wrong net by ota2_gain, the open x2 switch of the summer by loop_misses, the missing
-Ci1 unit by LVS.
+Margins: the held swing 0.090 V under 0.3 V (0.210 V at ss_cold), the worst phase margins 18 to 31 deg
+above 55, the DC gains 10.3 and 16.7 dB above 50, start-up 1.23 to 1.27 cycles of 32, power
+0.66 mW of 1.6, SFDR 2.6 dBc above 78 at ss_hot. The model's SNDR misses 70 by 0.16 to 0.74 dB.
+The decimator's flow closes 20 MHz with 38 ns of setup slack and 0.18 ns of hold slack at the
+fast corner.
 
 ![x1 over the swing window at tt](doc/plots/swing_tt.png)
 
 Generated by `python3 -m knitpath.plots swing RUN_DIR doc/plots/swing_tt.png` from the swing run
-at tt of the CI run of aef74e0 (integ1 extracted): held peak 0.211 V, continuous peak 0.335 V.
+at tt of the CI run above (integ1 extracted): held peak 0.199 V.
 
 ### Crossings
 
@@ -139,7 +139,8 @@ are from the whole run before it. Every row held except integ1's noise target:
 
 The project needs `signoff` (the sign-off tool installed on this machine, `signoff help`), ngspice
 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic and Netgen (for the drawn integ1),
-Python 3 with numpy and matplotlib, and pytest.
+Python 3 with numpy and matplotlib, pytest, Icarus Verilog, Yosys and OpenROAD with the stock
+flow in `$FLOW_HOME`.
 
     make sim     # the main job at typical: the modulator on a DC input of +0.5 FS, printing the bitstream mean
     make test    # the measurement code's tests (pytest)
@@ -159,6 +160,10 @@ It ends with the bitstream mean, its error and the run's cost a cycle.
 | `make bench-NAME CORNER=C` | one bench at one corner (clk, comp, bootsw, step1, noise1, stab1, stab2, loop) |
 | `make crossings` | each block's shortest bench at the crossings beyond the sign-off corners |
 | `make layout-png` | the layout picture below |
+| `make model CORNER=C` | the model bench at one corner: block benches, `parameters.txt`, SNDR and SFDR |
+| `make sweep CORNER=C` | longer model records at one corner (SNDR against level and tone frequency, dc transfer) and the datasheet's model plots |
+| `make dec` | the decimator's bench on the model's bitstream and its reset test (Icarus) |
+| `make flow` | the decimator through the stock OpenROAD flow, slow and fast corners (about 7 minutes) |
 
 The last line of a sign-off run is its verdict: **only SIGNOFF PASS is signed off.** A run whose
 only failures stand in `signoff/pending` ends SIGNOFF OPEN: it is not signed off.
@@ -167,41 +172,44 @@ only failures stand in `signoff/pending` ends SIGNOFF OPEN: it is not signed off
 
 ## Continuous integration
 
-`.ci/run` installs what it uses (a Python virtual environment from `requirements.txt`), runs
+`.ci/run` installs what it uses (a Python virtual environment from `requirements.txt`), checks
+that ngspice, signoff, KLayout, Magic, Netgen, Icarus, Yosys and OpenROAD are on the path, runs
 `make test`, `make build`, then `signoff run` whole on each configuration in `signoff/` (integ1,
-then the modulator), and prints `signoff/pending`. In the run above it took 5287 s (88 minutes)
+then the modulator), and prints `signoff/pending`. In the run above it took 5987 s (100 minutes)
 on this machine's 8 cores, against the aim of 80 minutes (`signoff/pending`); the CI run of
-015f2ae, with the fingers of the extracted integ1 not merged, took 6846 s. Scratch swing runs of
-the next change shared the machine for the last 15 minutes of the run above.
+61611ec, before the model, the decimator and the flow, took 4809 s.
 
 signoff starts the runs in one pool of eight workers in the order of the rows that need them, the
-specification's rows first, so the 26 dc runs take the workers before the swing runs start:
+specification's rows first, so the 26 dc runs take the workers before the swing runs start. The
+times below are minutes from the start of `.ci/run`, from each run folder's files:
 
-| bench | runs | CPU minutes | a simulated clock cycle | started, ended (minutes into the runs) |
+| bench | runs | started | ended | note |
 |---|---|---|---|---|
-| dc | 26 (5 stopped early) | 444 | 144 to 155 time points, 613 to 667 Newton iterations, 1.9 to 2.3 CPU s | 0 to 42, 18 to 61 |
-| swing | 4 | 109 | 496 to 514 points, 1828 to 1902 iterations, 5.0 to 5.8 CPU s | 44 to 59, 73 to 84 |
-| loop | 4 | 10 | 594 to 630 iterations, 1.9 to 2.1 CPU s | 62 to 65, 65 to 67 |
-| startup | 4 | 9 | 592 to 616 iterations, 1.9 to 2.1 CPU s | 60, 62 to 63 |
-| power | 1 | 4 | | 62, 66 |
-| stab1, stab2, bootsw | 12 | 1 | | 60 to 66 |
-| the summer fault's loop runs | 4 | 8 | | 84, 86 |
+| dc | 26 (6 stop early) | 3 | 69 | 2.1 to 2.5 CPU s and 621 to 677 Newton iterations a simulated cycle |
+| swing | 4 | 51, 63, 64, 65 | 81, 91, 93, 95 | 27 to 28 minutes each: 1699 to 1756 iterations and 5.3 to 5.6 CPU s a cycle, then 1.5 to 2 minutes of the post's block benches and replay |
+| stab1, stab2 | 8 | 66 | 67 | |
+| startup | 4 | 67 | 71 | |
+| power | 1 | 69 | 74 | |
+| model | 4 | 69 | 75 | six block benches three at a time, then five model records three at a time |
+| dec, reset | 2 | 74 | 74 | |
+| flow | 1 | 74 | 84 | one core |
+| loop, bootsw | 8 | 74 | 79 | |
+| the four planted faults | | 95 | 100 | the summer fault's loop runs, the boost-plate fault's model runs, the comb fault's bench |
 
-About 585 CPU minutes, 73 minutes of the eight cores if perfectly packed. The last two swing runs
-got a worker only 57 and 59 minutes in, when the third wave of dc runs ended, and ran to 84; the
-integ1 configuration, the tests and the build took the first 2 minutes. Every long run logs its
-time points, Newton iterations and CPU time (`rusage`) in its run folder, and the post scripts of
-dc, swing, loop and startup print them a simulated clock period (`points_per_cycle`,
-`iters_per_cycle`, `cpu_s_per_cycle`). The times above are each run folder's first and last file
-times and ngspice's analysis time.
+The integ1 configuration, the tests and the build take the first 3 minutes. The swing runs set
+the end: they get workers only as the dc runs end, and the faults wait for them. Every long run
+logs its time points, Newton iterations and CPU time (`rusage`) in its run folder, and the post
+scripts of dc, swing, loop and startup print them a simulated clock period (`points_per_cycle`,
+`iters_per_cycle`, `cpu_s_per_cycle`).
 
 ## Files
 
-`cir/` one block a file · `layout/` the integ1 layout script and its picture · `benches/` plain
+`cir/` one block a file · `model/` the real-number model · `rtl/` the decimator · `tb/` its
+benches · `flow/` its configuration for the stock flow · `layout/` the integ1 layout script · `benches/` plain
 ngspice decks (the modulator benches share `benches/modulator.inc`) and the crossings
 configuration · `knitpath/` Python measurement code (waveform reader, bitstream mean, held swing,
 loop check, start-up, windowed-FFT SNDR/SFDR, Tian loop gain, ideal loop, the merge of the
-extracted integ1's fingers) · `tests/` pytest,
+extracted integ1's fingers, the model's and the decimator's runners, the flow script, the sweeps) · `tests/` pytest,
 `tests/cases/` test inputs written here, `tests/faults/` planted faults · `signoff/` the
 configurations, the locked limits copies and `pending` · `doc/` design notes, the design-review
 table `design_review.rst`, the testbenches, plots.

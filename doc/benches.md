@@ -1,6 +1,6 @@
 # knitpath: testbenches
 
-Every bench is a plain ngspice deck in `benches/`, run through `signoff sim` or `signoff run`,
+Every transistor bench is a plain ngspice deck in `benches/`, run through `signoff sim` or `signoff run`,
 which supply the models, the corner and the cells. A deck prints its figures as `name = value`; a
 `post` script (`python3 -m knitpath.post NAME` or `python3 -m knitpath.stab`) reads what the deck
 wrote to its run folder and prints the rest.
@@ -52,6 +52,8 @@ minimum over both phases of the DM and CM phase margins, and the OTA's own gain 
 | bootsw | Ron over 0.35 to 0.85 V with a 10 uA test current, every device's worst abs(Vgs) and abs(Vgd) |
 | step1 | OTA1 recovery from the worst DAC step |
 | noise1 | integ1's noise per sample in each phase and its in-band share |
+| range1 | OTA1's gain at 1 kHz against differential output, 0 to 0.5 V in 0.1 V steps, integ1 in phi2 with its loads, the output held by DC servos; `range_v` is the output where the gain is 6 dB below its value at 0 |
+| bootlin | the bootstrapped switches and the clock generator sampling nine dc levels over -3 dBFS onto Cs1, four cycles each, the DAC polarity alternating; `held_k` against `level_k` |
 
 step1 runs integ1 with integ2 and 200 fF summer loads under ideal bench phases with 100 ps edges
 (p1 0.5 to 24.0 ns, p1d falling at 24.4 ns, p2 25.5 to 49.0 ns, p2d falling at 49.4 ns, the DAC
@@ -80,3 +82,34 @@ differential, referred to the input u unless named `_x1` (times a1 = 0.25):
 
 The per-sample figures fold into the band as sigma / sqrt(64); `inband_total_uv` is the root sum
 of squares of both phases and OTA1's low-frequency noise.
+
+range1 measures one side, because the OTA is symmetric and the runs have no mismatch: the negative
+side matched the positive within 0.01 dB at tt, ss_cold and ff_cold, and its operating point did
+not converge at ss_hot.
+
+## Model, decimator and flow
+
+These are command benches: a Python module builds and runs its own decks or logic simulation in
+the run folder.
+
+| bench | command | what it does |
+|---|---|---|
+| model | `python3 -m knitpath.model model` | runs stab1, stab2, step1, noise1, range1 and bootlin through the corner's header and netlist, reads Cs1/Ci1, Cs2/Ci2 and the summer's ratios from the netlist, writes `parameters.txt`, runs the model for 4 seeds of 1024 + 2^17 cycles at -3 dBFS, bin 127, and prints SNDR (noise power averaged over the seeds), SFDR (from the mean spectrum), the same without noise, and the parameters |
+| swing (post) | `python3 -m knitpath.model swing` | after the swing deck: the swing figures, then stab1, stab2, step1, range1 and bootlin at the same corner and the model's first integrator replayed on the run's input and bits of cycles 32 to 287 from its x1 at cycle 32; prints `model_peak_v`, `swing_err_pct` and the closed-loop model's peak |
+| dec | `python3 -m knitpath.dec bench` | the model's bitstream at nominal coefficients (a -3 dBFS tone, then +-0.9 FS dc) and runs of 400 ones and 400 zeros through `rtl/sinc3.sv`, every word after the first two against a direct sinc3 convolution; prints `failures` and `words` |
+| reset | `python3 -m knitpath.dec reset` | `tb/sinc3_reset_tb.sv`: 300 cycles after reset, counting cycles with an unknown output bit |
+| flow | `python3 -m knitpath.flow` | the stock ORFS flow for ihp-sg13g2 to `finish`, then static timing of the final database at the slow and fast Liberty corners; prints route violations and setup and hold slack |
+
+The model's parameters and where each comes from:
+
+| parameter | source |
+|---|---|
+| a1, a2, c1, c2 | capacitor areas in the netlist (integ1 extracted) |
+| beta1, beta2 | stab1 and stab2, phi2 feedback factor |
+| tau1 | 1 / (2 pi f_u) of stab1's phi2 loop |
+| gain table, clip | range1: gain against output, clipped at the largest output held |
+| gain2 | stab2's DC gain |
+| kick, slew1 | step1: the phi2 kick over the DAC step, less a1; twice the slower recovery rate |
+| h0 to h3 | bootlin: cubic fit of held against level |
+| sigma_ph1, sigma_ph2, sigma_flicker | noise1: per-sample noise of each phase, and OTA1's in-band 1/f noise times sqrt(64) |
+| t_phase | 23 ns, the integrating phase at 20 MHz |

@@ -800,3 +800,101 @@ held peaks outside the spread of a 1 ps phase shift, above). Scratch swing runs 
 change shared the machine for the last 15 minutes of this run. Run: `HOME=/tmp/emptyhome bash
 .ci/run` on a clean clone; the times are each run folder's first and last file times and
 ngspice's analysis time.
+
+## The real-number model, the decimator and the flow (2026-12-22)
+
+**The model.** `model/knitpath_model.sv` steps the loop one phase at a time on Icarus. In phi1
+the input is sampled through the switch polynomial h0..h3 with kT/C noise, and the comparator
+decides on u + c1 x1 + c2 x2. In phi2 integ1 transfers a1 (u - v) with the finite-gain charge
+balance g = 1/(1 + 1/(A beta)), where A follows x1 through the OTA's gain table, starts from the
+feed-through kick x1 + k (v vref - u), slews at the measured rate and settles with tau in the 23 ns
+phase, and is clipped at the largest output the OTA bench held; integ2 does the same at its own
+gain. OTA and switch noise is added per sample with the sigmas of noise1 (phi1, phi2 and the 1/f
+part as a per-sample equivalent), from a seeded xorshift generator. `knitpath/model.py` runs stab1,
+stab2, step1, noise1, range1 and bootlin at the corner through `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST` (integ1 extracted), reads the capacitor ratios from that netlist, writes
+`parameters.txt` in the run folder and measures 4 seeds of 2^17 samples at bin 127.
+
+Figures, `signoff sim signoff/knitpath.toml model --corner C` (ss_cold from the CI run of a9fa1ca),
+2026-12-22, integ1 extracted:
+
+| corner | SNDR, dB | SNDR without noise, dB | SFDR, dBc | OTA1 gain at 0 V, dB | 6 dB output range, V |
+|---|---|---|---|---|---|
+| tt | 69.85 | 70.26 | 84.1 | 67.95 | 0.349 |
+| ss_hot | 69.26 | 70.35 | 80.6 | 60.30 | 0.156 |
+| ss_cold | 69.72 | 70.48 | 83.5 | 65.44 | 0.244 |
+| ff_cold | 69.62 | 70.32 | 84.3 | 70.93 | at least 0.5 |
+
+The ideal loop at the same tone and record gives 70.39 dB (`knitpath.ideal.tone_sndr`): the
+coefficients leave 0.4 dB for leakage, settling and noise together, and the model's noise costs
+0.4 to 1.1 dB (the noiseless records scatter by about 0.2 dB about the ideal loop's figure). The SNDR row stays pending with these figures. No attempt to raise it is
+recorded yet; the routes are the chopped OTA1 (its 1/f part, 138 to 184 uV a sample here) and a
+larger Cs1.
+
+**Clipping at the 6 dB point cut a swing the transistors hold.**
+Symptom: the model gave 44.9 dB SNDR and 51.3 dBc SFDR at ss_hot. Cause: x1 was clipped at
+range1's 6 dB point, 0.156 V at ss_hot, while the swing run at ss_hot holds 0.196 V with no
+loop-check miss; the OTA still has 51.6 dB at 0.2 V there. Fix: the clip is the largest output
+the bench held (0.5 V at every corner) and the gain table carries the compression. Run: `model`
+at ss_hot, 2026-12-22, before and after (69.26 dB after).
+
+**range1's operating points.**
+Symptom: range1 stopped at ss_hot ("Transient op failed, timestep too small") at -0.1 V, and at
+ff_cold at +-0.7 V. Each op starts afresh with gmin stepping, so walking the targets back to 0
+did not help, nor did a second op, a larger gmin or more gmin steps. Fix: the bench measures one
+side, 0 to 0.5 V; the negative side matched the positive within 0.01 dB at tt, ss_cold and
+ff_cold, and the model mirrors it. Run: `signoff sim signoff/knitpath.toml range1`, every corner.
+
+**The input switch's transfer.** bootlin holds nine dc levels over -3 dBFS for four cycles each
+with the DAC's polarity alternating, and reads the charge on Cs1 halfway between the top plate
+and the bottom plate opening, so the settling from the DAC level is in the figure. At tt the
+fitted h1 is 0.99997 and h3 1.3e-5; the tracking lag at the test tone, Ron Cs dv/dt, is about
+2 uV and is not in the bench. The planted fault (the boost capacitor's bottom plate returned to
+vss) moves the levels by up to 43 mV (h1 1.19, h3 -2.46) and the model's SFDR at tt to
+21.9 dBc, so the sfdr row catches it. Runs: `bootlin --corner tt` and `model --corner tt` on a
+patched copy, 2026-12-22.
+
+**model_swing needs a second transistor run, which signoff can't avoid.**
+signoff judges `agree.swing_err_pct` only from a bench named agree and takes every figure of a
+bench from that bench's own runs, so an agree bench would have to simulate the swing record
+again (about 25 CPU minutes a corner), which CI has no room for. The swing bench's post
+replays the model's first integrator on its own run instead: the input and bits of cycles 32 to
+287 from x1 at cycle 32, with parameters from stab1, stab2, step1, range1 and bootlin at the
+same corner (about 2 minutes, three at a time). It prints `swing_err_pct` beside the swing row's
+figures, 2.37 % at tt (held peaks 0.1990 V transistors, 0.1943 V model; closed-loop model 0.1956
+V; `swing --corner tt`, 2026-12-22). The row stays pending with a `tool:` reason.
+
+**The decimator.** `rtl/sinc3.sv` is a CIC of three integrators and three combs at 20 bits,
+decimating by 64; dout is declared without `signed`, because OpenROAD's Verilog reader rejects a
+signed port in Yosys's netlist (STA-0171), and holds the two's complement word. Its bench feeds
+the model's bitstream at nominal coefficients (a -3 dBFS tone of 2^17 samples and two 2^15-sample
+dc runs at +-0.9 FS), then 400 ones and 400 zeros, and compares every word after the first two
+with a direct convolution by (1 + ... + z^-63)^3: 0 failures in 3082 words (`python3 -m
+knitpath.dec bench`, 24 s). The reset test finds no unknown output bit in 300 cycles. The planted
+comb delay of two fails every compared word.
+
+**The flow.** `python3 -m knitpath.flow` runs the stock ORFS flow for ihp-sg13g2 to `finish` at
+50 ns with the slow and fast Liberty corners and a 5 % derate, then reads the final database with
+each corner's Liberty alone. The flow extracts one SPEF at nominal RC, which both corners read.
+`make lvs` of the stock flow is not run. Result (`signoff sim signoff/knitpath.toml flow`,
+2026-12-22, 7 minutes on one core): no route violation, setup slack 38.03 / 39.22 ns and hold
+slack 0.433 / 0.182 ns at slow / fast, 22,569 um2 at 44 % utilization.
+
+**The CI run with the model, the decimator and the flow.** The CI run of a9fa1ca on a clean
+clone (2026-12-22) took 5987 s against 4809 s for 61611ec. The transistor figures are those of
+61611ec (the same circuit draws the same trajectories): the same 6 of 24 mismatch dc runs stop,
+held swing peaks 0.1990 / 0.1974 / 0.2104 / 0.1799 V (tt, ss_hot, ss_cold, ff_cold), start-up 1.23
+to 1.27 cycles, power 0.660 mW. The swing runs started 51, 63, 64 and 65 minutes in and took 27 to
+28 minutes each, with the model's benches and the flow sharing the machine, plus 1.5 to 2 minutes
+of the post's block benches; the planted faults ran after them, 95 to 100 minutes in. The
+model's SNDR was 69.84 / 69.26 / 69.72 / 69.62 dB and SFDR 84.09 / 80.57 / 83.47 / 84.34 dBc; the
+boost-plate fault gave SFDR 8.1 to 21.9 dBc and the comb fault 3082 failures in 3082 words. Run:
+`HOME=/tmp/emptyhome bash .ci/run` on a clean clone, times from the run folders' files.
+
+**Longer model records at tt.** `python3 -m knitpath.sweep` on the tt parameter file of the CI run
+of a9fa1ca, one seed a record of 2^17 (2026-12-22): SNDR against level at 19.38 kHz rises 5 dB a
+step from -12.4 dB at -90 dBFS to 65.9 at -10, 69.2 at -5 and 69.9 at -3 dBFS, and falls to 37.5 dB
+at 0 dBFS, where the second-order loop overloads. At -3 dBFS against tone frequency: 70.17, 70.45,
+69.92, 68.03, 69.89, 69.64 and 70.32 dB at 4.7, 9.3, 19.4, 38.3, 77.7, 116.1 and 155.8 kHz. The dc
+transfer over +-0.95 FS in 0.05 steps stays within 0.0003 FS of the input over 4096 cycles. SFDR
+at 85 C with small capacitors is not built (`signoff/pending`).

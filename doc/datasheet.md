@@ -1,0 +1,159 @@
+# knitpath: second-order delta-sigma modulator, IHP SG13G2
+
+knitpath is a second-order, 1-bit, feed-forward switched-capacitor delta-sigma modulator for the
+channel-select ADC of a zero-IF receiver. It samples at 20 MHz with an oversampling ratio of 64,
+so its band is 156.25 kHz, and its full scale is +-0.5 V differential, set by the reference that
+drives its feedback DAC. The input reaches the quantizer directly, so the signal transfer function
+is unity and the noise transfer function (1 - z^-1)^2, and the integrators carry only shaped
+quantization error. A sinc3 filter decimating by 64 turns the bitstream into 20-bit words at
+312.5 kHz. The modulator uses sg13_lv MOS devices and cap_cmim capacitors only; the decimator
+uses sg13g2_stdcell.
+
+## Block diagram
+
+     vinp,vinn --+----------------------------------------------+ u (feed-forward)
+                 |                                              v
+            [bootsw x2] -csp,csn-> [integ1] -x1-+----------> [summer] -cmp,cmn-> [comparator] -> dout -> [sinc3] -> 20-bit words
+                p1d                    ^         +-> [integ2] -x2-+                   |
+                                       +----------- DAC selects dacp, dacn <----------+
+      clk -> [clkgen] - p1 p1d p2 p2d (+ complements), clkc          ibias -> [bias] - ib1, ib2
+
+    x1[n+1] = x1[n] + 0.25 (u[n] - v[n])      integ1, Cs1/Ci1 = 0.5 pF / 2.0 pF
+    x2[n+1] = x2[n] + 0.5 x1[n]               integ2, Cs2/Ci2 = 0.25 pF / 0.5 pF
+    w[n]    = u[n] + 8 x1[n] + 8 x2[n]        passive summer, Cff : C1 : C2 = 25 : 200 : 200 fF
+    v[n]    = sign(w[n])                      StrongARM comparator, dout = 1 for v = +1
+
+The first integrator (integ1) is drawn; the other blocks are schematics with estimated wiring.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vinp, vinn | input | 0.6 V common mode, +-0.25 V a side at full scale | differential analog input, sampled on phi1 through the bootstrapped switches |
+| vrefp, vrefn | input | 0.85 V and 0.35 V | DAC references; full scale is vrefp - vrefn |
+| vcm | input | 0.60 V | signal and DAC common mode, integrators' output common mode |
+| vcmi | input | 0.25 V | OTA input common mode and top-plate reference |
+| ibias | input | 10 uA into the pin | bias current for both OTAs |
+| clk | input | 20 MHz, 50 % duty, 0 to vdd | sampling clock; phi1 follows its high phase |
+| rst | input | active high, 0 to vdd | holds the integrators and the clock generator in reset |
+| dout | output | 0 to vdd, 10 fF load | bitstream, 1 for v = +1, valid mid-phi2 |
+| vdd, vss | supply | 1.08 to 1.32 V | supply and ground |
+
+The references, the common modes and the bias current come from outside the IP. The benches drive
+each reference through 10 ohm.
+
+## Operation
+
+Each clock cycle has two non-overlapping phases of about 23 ns. In phi1 the input is sampled on
+Cs1 (bottom plate through the bootstrapped switch on the delayed phase p1d), x1 on Cs2, and the
+summer's bottom plates on u, x1 and x2. At the end of phi1 the comparator decides and sets dout
+and the DAC latch. In phi2 Cs1's bottom plate moves to vrefp or vrefn by the decision, so integ1
+integrates 0.25 (u - v), and integ2 integrates 0.5 x1.
+
+After power-up, rst is held high while the supply ramps and released at a clock edge. The
+modulator is settled within 32 cycles after the supply reaches 90 % (the start-up row), so the
+first 32 output bits are discarded by every measurement here.
+
+## Decimator
+
+`rtl/sinc3.sv`, module `sinc3`, parameters WIDTH = 20 and RATIO = 64.
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | input | 1 | the modulator's 20 MHz clock |
+| rst_n | input | 1 | synchronous reset, active low |
+| din | input | 1 | dout of the modulator: 1 counts +1, 0 counts -1 |
+| dout | output | 20 | two's complement word, +-262144 at full scale |
+| valid | output | 1 | high for one clock when dout holds a new word, every 64 clocks |
+
+Three integrators at the bit rate and three combs at the word rate form the filter
+(1 + z^-1 + ... + z^-63)^3. A word of 64^3 = 262144 corresponds to full scale, and 20 bits hold it
+without wrapping after long runs of ones or zeros. The first two words after reset hold the combs'
+start-up and are not compared by the bench.
+
+## Results
+
+Every figure below is from the CI run of commit a9fa1ca on a clean clone (`bash .ci/run`,
+`signoff run signoff/knitpath.toml`, 2026-12-22) at the four corners tt (1.2 V, 27 C), ss_hot
+(1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). "Extracted" means the bench
+simulated integ1's extracted layout (capacitance, fingers merged) with the other blocks as
+schematics; "model" means the real-number model with parameters from block benches at the same
+corner through the same netlists.
+
+| row | limit | worst | at | source | margin |
+|---|---|---|---|---|---|
+| bitstream mean error, +0.5 and -0.25 FS, typical | at most 0.02 FS | 0 | tt | extracted | 0.02 FS |
+| bitstream mean error, every corner with mismatch (24 runs) | at most 0.03 FS | 0.0039 in the 18 runs that finish; 6 stop | | extracted | not met: 6 runs give no figure |
+| first-integrator held swing, -2 dBFS, 78 kHz | at most 0.3 V | 0.210 V | ss_cold | extracted | 0.090 V |
+| OTA1 phase margin, differential / common mode | at least 55 deg | 82.9 / 86.4 deg | ff_cold | extracted | 27.9 deg |
+| OTA1 DC gain with its load | at least 50 dB | 60.3 dB | ss_hot | extracted | 10.3 dB |
+| OTA2 phase margin, differential / common mode | at least 55 deg | 78.4 / 73.4 deg | ff_cold | schematic | 18.4 deg |
+| OTA2 DC gain with its load | at least 50 dB | 66.7 dB | ss_hot | schematic | 16.7 dB |
+| start-up to settled common modes | at most 32 cycles | 1.27 cycles | ss_hot | extracted | 30.7 cycles |
+| power, bias included | at most 1.6 mW | 0.660 mW | tt | extracted | 0.94 mW |
+| SNDR at -3 dBFS, 19.38 kHz | at least 70 dB | 69.26 dB (tt 69.84, ss_cold 69.72, ff_cold 69.62) | ss_hot | model | **-0.74 dB, not met** |
+| SFDR at -3 dBFS | at least 78 dBc | 80.57 dBc (tt 84.09, ss_cold 83.47, ff_cold 84.34) | ss_hot | model | 2.57 dBc |
+| model against transistors, held swing | at most 10 % | 2.37 % (printed by the swing bench) | tt | model and extracted | 7.6 %, not judged by signoff |
+| decimator words differing from the reference | 0 | 0 of 3082 | | RTL, Icarus | |
+| decimator words after reset with an unknown bit | 0 | 0 of 300 cycles | | RTL, Icarus | |
+| decimator route violations | 0 | 0 | | stock OpenROAD flow | |
+| decimator setup slack, slow / fast | at least 0 | 38.03 / 39.22 ns | | stock OpenROAD flow, 5 % derate | 38.03 ns |
+| decimator hold slack, slow / fast | at least 0 | 0.433 / 0.182 ns | | stock OpenROAD flow, 5 % derate | 0.182 ns |
+
+The stretch rows (SNDR 74 dB, SFDR 85 dBc) are missed at every corner. The thermal part of the
+SNDR is an estimate from `.noise` on static phases, applied per sample with seeded noise. The
+model's SNDR without its noise is 70.26 to 70.48 dB, about the ideal loop's 70.39 dB at the same
+tone and record. The swing bench replays the model's first integrator on the transistor run's own
+input and bits from cycle 32: 2.37 % at tt, 1.51 % at ss_hot, 0.47 % at ss_cold, 1.47 % at
+ff_cold.
+
+## Power and area
+
+| item | figure | source |
+|---|---|---|
+| modulator power, 1.2 V, tt, bias current included | 0.660 mW | extracted, CI run above |
+| integ1 area, drawn | 122.0 x 161.2 um (19,665 um2) | layout |
+| rest of the modulator | not drawn | |
+| decimator area, standard cells placed and routed | 22,569 um2 at 44 % utilization (20,892 um2 of cells after synthesis) | stock OpenROAD flow, CI run above |
+| decimator power at 20 MHz | 0.23 to 0.35 mW by the flow's report at its default switching activity | estimate |
+
+## Unmet rows
+
+| row | figure | reason |
+|---|---|---|
+| bitstream mean error with mismatch | 6 of 24 runs stop; the others 0 or 0.0039 FS | ngspice stops with "timestep too small" at the comparator's decision or a clock edge; three recorded attempts |
+| SNDR at -3 dBFS | 69.26 to 69.84 dB | the loop's quantization noise alone gives 70.39 dB, so the noise (0.4 to 1.1 dB) takes the rest; the routes are a chopped OTA1 and a larger Cs1 |
+| model against transistors | 0.47 to 2.37 %, printed by the swing bench | signoff takes this row's figure only from a bench named agree, which would simulate the swing record a second time |
+| bootstrapped switch oxide stress | 1.036 to 1.067 x vdd | a device sees 4 to 7 % over vdd during the edges of p1d |
+| integ1 in-band noise at the crossings | 28.4 to 38.4 uV against 28 uV | OTA1's 1/f noise; chopping is not built into the product |
+
+The longer model record of SFDR at 85 C with small capacitors is not built.
+
+## Plots
+
+The model's output spectrum at -3 dBFS, 19.38 kHz (bin 127 of 2^17, seed 1):
+
+![spectrum](plots/spectrum.png)
+
+The model's SNDR against input level at 19.38 kHz:
+
+![SNDR against level](plots/sndr_level.png)
+
+The model's dc transfer error over 4096 cycles:
+
+![dc transfer](plots/dc_transfer.png)
+
+The first integrator's output over the swing row's 256 cycles (transistors, integ1 extracted):
+
+![x1 swing](plots/swing_tt.png)
+
+integ1 as drawn:
+
+![integ1 layout](plots/integ1_layout.png)
+
+The three model plots come from `python3 -m knitpath.sweep` (what `make sweep CORNER=tt` runs) on
+the parameter file of the model's tt run in the CI run above, one seed a record (2026-12-22).
+SNDR peaks at 69.92 dB at -3 dBFS and falls to 37.5 dB at 0 dBFS, where the loop overloads; over
+tone frequency at -3 dBFS it stays between 68.0 and 70.5 dB from 4.7 to 155.8 kHz. The dc transfer
+error stays within 0.0003 FS over +-0.95 FS. The swing plot is from the swing run at tt of the CI run above
+(`python3 -m knitpath.plots swing`), and the layout from `make layout-png`.
