@@ -122,7 +122,7 @@ ff_cold.
 | row | figure | reason |
 |---|---|---|
 | bitstream mean error with mismatch | 6 of 24 runs stop; the others 0 or 0.0039 FS | ngspice stops with "timestep too small" at the comparator's decision or a clock edge; three recorded attempts |
-| SNDR at -3 dBFS | 69.26 to 69.84 dB | the loop's quantization noise alone gives 70.39 dB, so the noise (0.4 to 1.1 dB) takes the rest; the routes are a chopped OTA1 and a larger Cs1 |
+| SNDR at -3 dBFS | 69.26 to 69.84 dB | the loop's quantization noise alone gives 70.39 dB, so the noise (0.4 to 1.1 dB) takes the rest; in the model, chopping OTA1 alone gives 69.83 dB at ss_hot, and with the phi2 noise halved as well 70.33 dB |
 | model against transistors | 0.47 to 2.37 %, printed by the swing bench | signoff takes this row's figure only from a bench named agree, which would simulate the swing record a second time |
 | bootstrapped switch oxide stress | 1.036 to 1.067 x vdd | a device sees 4 to 7 % over vdd during the edges of p1d |
 | integ1 in-band noise at the crossings | 28.4 to 38.4 uV against 28 uV | OTA1's 1/f noise; chopping is not built into the product |

@@ -830,6 +830,12 @@ coefficients leave 0.4 dB for leakage, settling and noise together, and the mode
 0.4 to 1.1 dB (the noiseless records scatter by about 0.2 dB about the ideal loop's figure). The SNDR row stays pending with these figures. No attempt to raise it is
 recorded yet; the routes are the chopped OTA1 (its 1/f part, 138 to 184 uV a sample here) and a
 larger Cs1.
+What each route can buy, from the model alone on the CI run's parameter files (4 seeds, the
+same tone; not a circuit change): without OTA1's 1/f noise, as a chopped OTA1 would give, 70.16 dB
+at tt and 69.83 at ss_hot; with the phi2 noise halved as well, 70.42 and 70.33 dB. Chopping alone
+does not reach 70 dB at ss_hot; the phi2 noise (177 uV a sample at ss_hot) must fall too, by a
+larger Cs1 or more OTA1 current. Run: the model on `build/signoff/knitpath/spec/model/C/parameters.txt`
+of the CI run of a9fa1ca with sigma_flicker = 0 and sigma_ph2 halved, 2026-12-22.
 
 **Clipping at the 6 dB point cut a swing the transistors hold.**
 Symptom: the model gave 44.9 dB SNDR and 51.3 dBc SFDR at ss_hot. Cause: x1 was clipped at
