@@ -28,6 +28,7 @@ SEEDS = (1, 2, 3, 4)
 SWING_LEVEL_V = 0.397
 SWING_FREQ = 78.125e3
 FS = 20e6
+T_PHASE = 23e-9           # the integrating phase at 20 MHz
 SWING_CYCLES = 288
 STEP_U_MINUS_V = 0.9      # step1's DAC step, |u - v vref| in V diff
 FLICKER_TO_SAMPLE = math.sqrt(spectrum.OSR)
@@ -287,7 +288,7 @@ def parameters(block: dict[str, dict[str, float]], coefficients: dict[str, float
         "kick": max(kick_dev / STEP_U_MINUS_V - a1, 0.0),
         "tau1": 1 / (2 * math.pi * need(s1, "stab1", "ugf_ph2_mhz") * 1e6),
         "slew1": slew_vus * 1e6,
-        "t_phase": 23e-9,
+        "t_phase": T_PHASE,
         "x1_limit": output_limit(block["range1"]),
         "offset": 0.0,
         "h0": float(h[0]), "h1": float(h[1]), "h2": float(h[2]), "h3": float(h[3]),
@@ -306,6 +307,15 @@ def parameters(block: dict[str, dict[str, float]], coefficients: dict[str, float
 
 def write_parameters(path: Path, p: dict[str, float]) -> None:
     path.write_text("".join(f"{k} {v:.10g}\n" for k, v in p.items()))
+
+
+def read_parameters(path: Path) -> dict[str, float]:
+    p = {}
+    for line in path.read_text().splitlines():
+        name, value = line.split()
+        p[name] = float(value)
+    p["gain_points"] = int(p["gain_points"])
+    return p
 
 
 # the model

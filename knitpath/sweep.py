@@ -20,17 +20,8 @@ DC_INPUTS = tuple(np.round(np.linspace(-0.95, 0.95, 39), 3))
 DC_CYCLES = 4096
 
 
-def read_parameters(path: Path) -> dict[str, float]:
-    p = {}
-    for line in path.read_text().splitlines():
-        name, value = line.split()
-        p[name] = float(value)
-    p["gain_points"] = int(p["gain_points"])
-    return p
-
-
 def sweep(params: Path, out: Path) -> dict[str, list]:
-    p = read_parameters(params)
+    p = model.read_parameters(params)
     out.mkdir(parents=True, exist_ok=True)
     exe = model.compile_model(out)
     n, start = model.RECORD, model.DISCARD
