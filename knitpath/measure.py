@@ -52,6 +52,11 @@ C_TOP = 10e-15
 # x2 step may differ from a2 x1 by X2_BAND (an integrator slip or a dead x2 path is far larger).
 W_BAND_CMP = 2e-3
 X2_BAND = 2e-3
+
+# An x1 step may differ from a1 (u - v vref) by X1_BAND. OTA1 at the gain row's 50 dB with beta
+# 0.67 leaves up to 1.1 mV on the largest step and 1.4 mV of leakage at 0.3 V, and the top-plate
+# switches' charge about 1 mV; one Ci1 unit of eight lost moves a step by 0.018 to 0.036 |u - v|.
+X1_BAND = 5e-3
 LOOP_FIRST = 0
 LOOP_MIN_CHECKED = 0.5  # fewer decisions outside the band than this share of cycles: no check
 
@@ -305,6 +310,7 @@ class Loop:
     bits: np.ndarray
     w_band: float
     x2_band: float
+    x1_band: float = X1_BAND
 
     @property
     def judged(self) -> np.ndarray:
@@ -336,10 +342,14 @@ class Loop:
     def x2_misses(self) -> int:
         return int(np.sum(np.abs(self.x2_err) > self.x2_band))
 
+    @property
+    def x1_misses(self) -> int:
+        return int(np.sum(np.abs(self.x1_err) > self.x1_band))
+
 
 def loop_check(wave, cyc: Cycles, first: int = LOOP_FIRST, n: int | None = None,
                hold: float = HOLD_BEFORE, band_cmp: float = W_BAND_CMP,
-               x2_band: float = X2_BAND) -> Loop:
+               x2_band: float = X2_BAND, x1_band: float = X1_BAND) -> Loop:
     """Check cycles first .. first+n-1 (n = None: every complete cycle) from the held states."""
     require(wave, ["time", "u", "x1", "x2", "dout", "vdd"])
     if n is None:
@@ -358,7 +368,7 @@ def loop_check(wave, cyc: Cycles, first: int = LOOP_FIRST, n: int | None = None,
     x2_next = sample(t, wave["x2"], tb)
     w = u + (C_X1 / C_FF) * x1 + (C_X2 / C_FF) * x2
     chk = Loop(np.arange(first, first + n), u, x1, x2, x1_next, x2_next, w, bits(wave, cyc)[sl],
-               w_band(band_cmp), x2_band)
+               w_band(band_cmp), x2_band, x1_band)
     judged = int(np.sum(chk.judged))
     if judged < LOOP_MIN_CHECKED * n:
         raise MeasureError(
@@ -375,7 +385,8 @@ def loop_figures(chk: Loop) -> list[tuple[str, float | int]]:
             ("miss_cmp_max_mv", 1e3 * summer_gain() * chk.miss_w_max),
             ("w_band_v", chk.w_band), ("w_band_cmp_mv", 1e3 * summer_gain() * chk.w_band),
             ("x2_err_max_mv", 1e3 * peak_abs(chk.x2_err)), ("x2_band_mv", 1e3 * chk.x2_band),
-            ("x1_err_max_mv", 1e3 * peak_abs(chk.x1_err))]
+            ("x1_err_max_mv", 1e3 * peak_abs(chk.x1_err)), ("x1_misses", chk.x1_misses),
+            ("x1_band_mv", 1e3 * chk.x1_band)]
 
 
 @dataclass(frozen=True)
@@ -473,6 +484,6 @@ __all__ = [
     "MeasureError", "WaveError", "crossings", "sample", "half_supply", "edges", "Cycles",
     "reset_release", "frame_cycles", "cycles_after_reset", "need_cycles", "bits", "bit_mean",
     "dc_error", "held_instants", "peak_abs", "Swing", "swing", "final_held", "supply_up_time",
-    "Startup", "startup", "C_FF", "C_X1", "C_X2", "C_TOP", "W_BAND_CMP", "X2_BAND", "LOOP_FIRST",
+    "Startup", "startup", "C_FF", "C_X1", "C_X2", "C_TOP", "W_BAND_CMP", "X2_BAND", "X1_BAND", "LOOP_FIRST",
     "summer_gain", "w_band", "Loop", "loop_check", "loop_figures", "Decision", "decision_check",
 ]

@@ -100,6 +100,24 @@ def test_planted_x2_slip(slip, count):
     assert np.max(np.abs(chk.x2_err)) == pytest.approx(abs(slip), abs=1e-9)
 
 
+@pytest.mark.parametrize("slip, count", [(0.0, 0), (4e-3, 0), (6e-3, 1), (-6e-3, 1), (0.05, 1)])
+def test_planted_x1_slip(slip, count):
+    cols, _, _ = sw.loop_record(sine(NLOOP), x1_slip=(RST + 20, slip))
+    chk = check(cols)
+    assert chk.x1_misses == count
+    assert chk.x2_misses == 0
+    assert np.max(np.abs(chk.x1_err)) == pytest.approx(abs(slip), abs=1e-9)
+
+
+def test_first_coefficient_off_by_a_unit_is_caught():
+    # seven Ci1 units of eight: a1 = 2/7, every step 1/7 too large
+    cols, _, _ = sw.loop_record(sine(NLOOP), a1=2 / 7)
+    chk = check(cols)
+    assert chk.x1_misses > NLOOP // 2
+    cols, _, _ = sw.loop_record(sine(NLOOP), a1=0.25 * 1.01)
+    assert check(cols).x1_misses == 0
+
+
 def test_dead_x2_path_is_caught():
     # the summer's x2 switch open: the comparator decides on u + 8 x1 while x2 integrates
     cols, _, _ = sw.loop_record(sine(NLOOP), c2=0.0)
@@ -159,6 +177,8 @@ def test_post_loop_counts_a_planted_miss(tmp_path, capsys):
     figs = figures(capsys, "loop", "--dir", str(tmp_path))
     assert figs["loop_misses"] == "1"
     assert figs["x2_misses"] == "0"
+    assert figs["x1_misses"] == "0"
+    assert float(figs["x1_band_mv"]) == pytest.approx(1e3 * m.X1_BAND)
     assert figs["cycles"] == str(NLOOP - RST)
     assert float(figs["w_band_cmp_mv"]) == pytest.approx(1e3 * m.W_BAND_CMP)
     assert float(figs["summer_gain"]) == pytest.approx(0.05, rel=1e-3)

@@ -152,11 +152,13 @@ def held_constant(ncyc: int, values):
     return np.array(bt) * NS, np.array(bv, dtype=float)
 
 
-def loop_states(u, rst_cycles: int, flip=(), x2_slip=None, c2: float = 8.0):
+def loop_states(u, rst_cycles: int, flip=(), x2_slip=None, c2: float = 8.0, a1: float = 0.25,
+                x1_slip=None):
     """The ideal loop (a1 = 0.25, a2 = 0.5, c1 = 8, Vref 0.5 V) run on u (one value a clock
     cycle), states zero through the reset. Decisions in `flip` (clock cycles) are inverted;
-    x2_slip = (clock cycle, volts) adds to that cycle's x2 step. c2 = 0 decides as a loop
-    whose x2 path is dead, while x2 still integrates.
+    x2_slip and x1_slip = (clock cycle, volts) add to that cycle's x2 or x1 step. c2 = 0 decides
+    as a loop whose x2 path is dead, while x2 still integrates; a1 integrates x1 at another
+    coefficient.
     Returns bits, x1 and x2 (n + 1 states: before each cycle and after the last) and w."""
     n = len(u)
     bits = -np.ones(n, dtype=int)
@@ -171,10 +173,12 @@ def loop_states(u, rst_cycles: int, flip=(), x2_slip=None, c2: float = 8.0):
         bits[c] = 1 if seen > 0 else -1
         if c in flip:
             bits[c] = -bits[c]
-        x1[c + 1] = x1[c] + 0.25 * (u[c] - 0.5 * bits[c])
+        x1[c + 1] = x1[c] + a1 * (u[c] - 0.5 * bits[c])
         x2[c + 1] = x2[c] + 0.5 * x1[c]
         if x2_slip is not None and c == x2_slip[0]:
             x2[c + 1] += x2_slip[1]
+        if x1_slip is not None and c == x1_slip[0]:
+            x1[c + 1] += x1_slip[1]
     return bits, x1, x2, w
 
 
