@@ -14,7 +14,7 @@ module sinc3_reset_tb;
     int                      unknown_cycles = 0;
     int                      cycles = 0;
 
-    sinc3 #(.WIDTH(WIDTH)) dut (
+    sinc3 dut (
         .clk(clk),
         .rst_n(rst_n),
         .din(din),

@@ -6,7 +6,6 @@ module sinc3_tb;
     localparam int RATIO = 64;
     localparam int TAPS = 3 * (RATIO - 1) + 1;
     localparam int RUN = 400;
-    localparam int SKIPPED = 2;  // words 0 and 1 not compared: comb delays filling
     localparam int PRINTED = 20;
     localparam longint FULL_SCALE = longint'(RATIO) * RATIO * RATIO;
 
@@ -24,7 +23,7 @@ module sinc3_tb;
     bit     top_compared = 1'b0;
     bit     bottom_compared = 1'b0;
 
-    sinc3 #(.WIDTH(WIDTH), .RATIO(RATIO)) dut (
+    sinc3 dut (
         .clk(clk),
         .rst_n(rst_n),
         .din(din),
@@ -71,7 +70,7 @@ module sinc3_tb;
         if (stream.size() == 0) $fatal(1, "bits file %s is empty", path);
     endtask
 
-    // samples before the first count as 0, as the cleared integrators do
+    // samples before the first count as 0, as the cleared integrators and combs do
     function automatic longint reference(int newest);
         longint sum = 0;
         for (int i = 0; i < TAPS && i <= newest; i++)
@@ -84,7 +83,8 @@ module sinc3_tb;
         if (failures <= PRINTED) $display("%s", message);
     endtask
 
-    // alignment: counting edges from the first with rst_n high, the word strobed after edge 64m+63 ends with the sample of edge 64m+60 (integ2, integ3, dout: a clock each)
+    // Counting edges from the first with rst_n high, word m is strobed by edge 64m + 63 and its
+    // newest sample is that of edge 64m + 60 (integ2, integ3 and dout add a clock each).
     task automatic check(int cycle);
         longint expected;
 
@@ -92,11 +92,15 @@ module sinc3_tb;
             fail($sformatf("cycle %0d: valid unknown", cycle));
             return;
         end
+        if (valid != (cycle % RATIO == RATIO - 1)) begin
+            fail($sformatf("cycle %0d: valid %0d", cycle, valid));
+            return;
+        end
         if (!valid) return;
 
         if ($isunknown(dout)) begin
             fail($sformatf("word %0d: got %0d, unknown bits", words, dout));
-        end else if (words >= SKIPPED) begin
+        end else begin
             expected = reference(cycle - 3);
             compared++;
             if (longint'(dout) != expected)
@@ -108,6 +112,9 @@ module sinc3_tb;
     endtask
 
     initial begin
+        if ($bits(dut.dout) != WIDTH)
+            fail($sformatf("dout has %0d bits, %0d expected", $bits(dut.dout), WIDTH));
+
         make_taps();
         read_bits();
         repeat (RUN) stream.push_back(1'b1);
