@@ -9,7 +9,7 @@ import pytest
 from knitpath import dec
 
 ROOT = Path(__file__).resolve().parents[1]
-COMB_DELAY = ROOT / "tests" / "faults" / "comb_delay.patch"
+FAULTS = ROOT / "tests" / "faults"
 
 
 def command(kind, folder, *args, root=ROOT):
@@ -37,11 +37,12 @@ def test_reset_leaves_no_unknown_output(tmp_path):
     assert values["cycles"] >= 256
 
 
-def test_bench_catches_a_comb_delay_of_two(tmp_path):
+@pytest.mark.parametrize("patch", ["comb_delay.patch", "sinc3_width19.patch"])
+def test_bench_catches_the_planted_fault(tmp_path, patch):
     copy = tmp_path / "project"
     for folder in ("rtl", "tb"):
         shutil.copytree(ROOT / folder, copy / folder)
-    subprocess.run(["patch", "-p1", "-s", "-i", str(COMB_DELAY)], cwd=copy, check=True)
+    subprocess.run(["patch", "-p1", "-s", "-i", str(FAULTS / patch)], cwd=copy, check=True)
 
     values = figures(command("bench", tmp_path / "run", root=copy))
     assert values["failures"] > 0
