@@ -67,9 +67,15 @@ first 32 output bits are discarded by every measurement here.
 | valid | output | 1 | high for one clock when dout holds a new word, every 64 clocks |
 
 Three integrators at the bit rate and three combs at the word rate form the filter
-(1 + z^-1 + ... + z^-63)^3. A word of 64^3 = 262144 corresponds to full scale, and 20 bits hold it
-without wrapping after long runs of ones or zeros. The first two words after reset hold the combs'
-start-up and are not compared by the bench.
+(1 + z^-1 + ... + z^-63)^3, whose 190 coefficients h[i] sum to 64^3 = 262144. A word of 262144
+corresponds to full scale, and 20 bits hold it without wrapping after long runs of ones or zeros.
+
+Clock edges are counted from the first at which rst_n is high (edge 0), and s[n] is +1 or -1 for
+the bit that edge n samples, with bits before reset taken as 0. Word m is
+
+    dout = sum over i = 0 ... 189 of h[i] s[64m + 60 - i]
+
+and is valid from edge 64m + 63, three clocks after its newest bit.
 
 ## Results
 
