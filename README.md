@@ -139,8 +139,10 @@ are from the whole run before it. Every row held except integ1's noise target:
 
 The project needs `signoff` (the sign-off tool installed on this machine, `signoff help`), ngspice
 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic and Netgen (for the drawn integ1),
-Python 3 with numpy and matplotlib, pytest, Icarus Verilog, Yosys and OpenROAD with the stock
-flow in `$FLOW_HOME`.
+Python 3 with venv and access to PyPI, Icarus Verilog, Yosys and OpenROAD with the stock flow in
+`$FLOW_HOME`. The first `make` target that runs Python makes the virtual environment `build/venv`
+from `requirements.txt` (numpy, pytest, matplotlib), and every target runs with its `bin` first on
+the path, so that signoff's post scripts use it too.
 
     make sim     # the main job at typical: the modulator on a DC input of +0.5 FS, printing the bitstream mean
     make test    # the measurement code's tests (pytest)
@@ -172,7 +174,7 @@ only failures stand in `signoff/pending` ends SIGNOFF OPEN: it is not signed off
 
 ## Continuous integration
 
-`.ci/run` installs what it uses (a Python virtual environment from `requirements.txt`), checks
+`.ci/run` installs what it uses (the Makefile's virtual environment, `make venv`), checks
 that ngspice, signoff, KLayout, Magic, Netgen, Icarus, Yosys and OpenROAD are on the path, runs
 `make test`, `make build`, then `signoff run` whole on each configuration in `signoff/` (integ1,
 then the modulator), and prints `signoff/pending`. In the run above it took 5987 s (100 minutes)
