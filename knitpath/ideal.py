@@ -1,20 +1,4 @@
-"""The ideal second-order 1-bit feed-forward loop of architecture.md, as a reference.
-
-One step per clock cycle n (phi1 samples u[n] and the states; the comparator decides at the
-phi1 falling edge; phi2 integrates):
-
-    w[n]    = u[n] + c1 x1[n] + c2 x2[n]
-    v[n]    = +1 if w[n] > 0 else -1              (v(cmp) > v(cmn) -> dout = 1)
-    x1[n+1] = x1[n] + a1 (u[n] - v[n] Vref)
-    x2[n+1] = x2[n] + a2 x1[n]
-
-a1 = 0.25, a2 = 0.5, c1 = c2 = 8. With Vref = 1 everything is in full-scale units (u = +-1 at
-full scale); with Vref = 0.5 the states are in volts differential (vrefp - vrefn = 0.5 V).
-
-Held samples: x1 sampled before the phi1 falling edge of cycle n is x1[n]; before the phi2
-falling edge it is x1[n+1] (the integration has settled). So the held window of cycles
-first .. first+n-1 is x1[first .. first+n].
-"""
+"""The ideal second-order 1-bit feed-forward loop, one step a clock cycle."""
 
 from __future__ import annotations
 
@@ -41,7 +25,8 @@ class LoopRun:
 
 def run(u, vref: float = 1.0, a1: float = A1, a2: float = A2, c1: float = C1, c2: float = C2,
         x1: float = 0.0, x2: float = 0.0) -> LoopRun:
-    """Run the loop on the input samples u (same units as vref) from the states x1, x2."""
+    """Run the loop on the input samples u from the states x1, x2. With vref = 1 the values are in
+    full-scale units, with vref = 0.5 in volts differential."""
     u = np.asarray(u, dtype=float)
     n = u.size
     v = np.empty(n, dtype=int)
@@ -75,7 +60,8 @@ def dc_mean(dcin: float, discard: int = 32, n: int = 512) -> float:
 
 
 def held_x1_peak(x1_states, first: int = 32, n: int = 256) -> float:
-    """Largest |held x1| over cycles first .. first+n-1 (x1[first .. first+n], see module doc)."""
+    """Largest |held x1| over cycles first .. first+n-1. x1 held before phi1 falls in cycle k is
+    x1[k], and before phi2 falls it is x1[k+1], so the window is x1[first .. first+n]."""
     x1_states = np.asarray(x1_states)
     if x1_states.size < first + n + 1:
         raise ValueError(f"need {first + n + 1} states, got {x1_states.size}")

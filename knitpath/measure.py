@@ -1,27 +1,4 @@
-"""Measurements on the benches' transient records (architecture.md, Measurement definitions).
-
-Columns (all voltages against vss, `x1`/`x2` differential):
-    time, vdd           scale and supply; the digital threshold is vdd/2, sample by sample
-    p1, p2              the non-overlapping phases phi1, phi2 of clkgen (0..vdd)
-    rst                 bench reset, active high
-    dout                the comparator's output bit
-    x1, x2              v(xp) - v(xn) of the first and second integrator
-    cm1o, cm1i, cm2o, cm2i   output and input common modes of OTA1 and OTA2
-    vcm, vcmi           the bench reference levels measured at the pins
-
-Cycle framing: cycle k (k = 0, 1, ...) begins at the k-th rising edge of p1 after rst falls
-below half supply for the last time; each cycle carries its p1 falling edge and its p2 rising
-and falling edges, in that order, all before the next cycle's p1 rising edge. A cycle whose
-p2 has not fallen by the end of the record is incomplete and dropped.
-
-Held samples are taken HOLD_BEFORE (0.2 ns) before a falling phase edge: the state the next
-stage samples, not the phi2 feed-through kick (DR4).
-
-Loop check (every cycle, from the held states): cycle k's x1, x2 before its p1 falling edge and u
-at the same instant give w = u + (C1/Cff) x1 + (C2/Cff) x2; dout of cycle k must equal sign(w)
-wherever |w| exceeds the band, and x2 before the p2 falling edge must be x2 before the p1 falling
-edge plus a2 x1 within its band.
-"""
+"""Measurements on the benches' transient records."""
 
 from __future__ import annotations
 
@@ -42,20 +19,20 @@ CM_FINAL = 8          # start-up: final common-mode errors are means over this m
 VDD_SETTLED = 0.9     # start-up counts from vdd at this fraction of its final value
 
 # summer capacitors per side and the rest of each top node's load: the comparator's input gate,
-# the reset PMOS drain and 4 fF of wire (an estimate; the loop bench prints the measured gain)
+# the reset PMOS drain and 4 fF of wire, an estimate beside the gain that the loop bench measures
 C_FF = 25e-15
 C_X1 = 200e-15
 C_X2 = 200e-15
 C_TOP = 10e-15
 
-# Loop-check bands. A decision is judged only where the comparator sees more than W_BAND_CMP; an
-# x2 step may differ from a2 x1 by X2_BAND (an integrator slip or a dead x2 path is far larger).
+# loop-check bands: a decision is judged only where the comparator sees more than W_BAND_CMP, and
+# an x2 step may differ from a2 x1 by X2_BAND (an integrator slip or a dead x2 path is far larger)
 W_BAND_CMP = 2e-3
 X2_BAND = 2e-3
 LOOP_FIRST = 0
 LOOP_MIN_CHECKED = 0.5  # fewer decisions outside the band than this share of cycles: no check
 
-# Start-up pairs: measured common mode -> the reference it must reach.
+# start-up pairs, each common mode and its reference
 CM_TARGETS = (("cm1o", "vcm"), ("cm2o", "vcm"), ("cm1i", "vcmi"), ("cm2i", "vcmi"))
 
 
@@ -152,7 +129,9 @@ def reset_release(wave) -> float:
 
 
 def frame_cycles(wave, t_start: float) -> Cycles:
-    """Cycles beginning at the p1 rising edges after t_start (see the module doc)."""
+    """Cycles beginning at the p1 rising edges after t_start. Each holds its p1 falling, p2 rising
+    and p2 falling edges in that order before the next p1 rising edge, and a cycle whose p2 has
+    not fallen by the end of the record is dropped."""
     require(wave, ["time", "p1", "p2", "vdd"])
     r1 = edges(wave, "p1", True)
     f1 = edges(wave, "p1", False)
@@ -281,7 +260,7 @@ def final_held(wave, cyc: Cycles, name: str, cycle: int, hold: float = HOLD_BEFO
     return float(sample(wave["time"], wave[name], cyc.p2_fall[cycle] - hold))
 
 
-# ---------------------------------------------------------------- loop check
+# loop check
 
 def summer_gain(cff: float = C_FF, c1: float = C_X1, c2: float = C_X2, ctop: float = C_TOP) -> float:
     """Comparator input difference per volt of w: the top node's share of the Cff path."""
@@ -340,7 +319,12 @@ class Loop:
 def loop_check(wave, cyc: Cycles, first: int = LOOP_FIRST, n: int | None = None,
                hold: float = HOLD_BEFORE, band_cmp: float = W_BAND_CMP,
                x2_band: float = X2_BAND) -> Loop:
-    """Check cycles first .. first+n-1 (n = None: every complete cycle) from the held states."""
+    """Check cycles first .. first+n-1 (n = None: every complete cycle) from the held states.
+
+    With u, x1 and x2 held before p1 falls, w = u + (C1/Cff) x1 + (C2/Cff) x2, and the cycle's bit
+    must equal sign(w) wherever |w| exceeds the band. x2 held before p2 falls must be x2 before p1
+    falls plus a2 x1, within its band.
+    """
     require(wave, ["time", "u", "x1", "x2", "dout", "vdd"])
     if n is None:
         n = len(cyc) - first
@@ -409,7 +393,7 @@ def decision_check(wave, cyc: Cycles, chk: Loop, band_cmp: float = W_BAND_CMP,
     return Decision(gain, vc, int(np.sum(cmp_bad)), int(np.sum(sum_bad)))
 
 
-# ---------------------------------------------------------------- start-up
+# start-up
 
 def supply_up_time(wave, frac: float = VDD_SETTLED) -> float:
     """First time vdd reaches `frac` of its final (last-sample) value."""

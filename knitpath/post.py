@@ -1,35 +1,4 @@
-"""The long benches' post script: `python3 -m knitpath.post KIND [--dir D]`.
-
-KIND   dc | swing | loop | startup
-D      the run folder holding wave.txt (ngspice wrdata, `set wr_singlescale`, `set wr_vecnames`);
-       defaults to $SIGNOFF_DIR.
-
-Columns read from D/wave.txt (exact names, `time` first):
-    dc       time p1 p2 rst vdd dout x1
-    swing    time p1 p2 rst vdd dout x1 x2 u
-    loop     time p1 p2 rst vdd dout x1 x2 u vc clkc     (vc = v(cmp) - v(cmn))
-    startup  time p1 p2 vdd cm1o cm1i cm2o cm2i vcm vcmi
-
-Figures printed (`name = value`, one a line):
-    dc       mean  err  bits  x1_final_v      (dcin from $SIGNOFF_DCIN, full-scale units)
-    swing    x1_peak_v  x1_cont_peak_v  x2_peak_v  cycles, then the loop check's figures
-    loop     the loop check's figures, cycles, summer_gain  summer_gain_est  cmp_misses
-             summer_misses
-    startup  cycles, cm1o_err_mv cm2o_err_mv cm1i_err_mv cm2i_err_mv (last 8 cycles' means)
-
-    and, when D holds ngspice's run.log, the run's cost a simulated clock period (the wave's
-    span over the median period of p1): points_per_cycle  iters_per_cycle  cpu_s_per_cycle, from the
-    deck's `rusage tranpoints traniter trantime`; a run.log without those three lines fails.
-
-Files written into D:
-    bits.txt      dc, swing: one +1/-1 per line, line k+1 = cycle k, every complete cycle from
-                  cycle 0 (the figures use cycles 32 on)
-    loop.txt      swing, loop: one checked cycle a line, `cycle u x1 x2 w bit x2_err wrong`
-    x1_held.txt   swing: the held x1 samples of the swing window, one a line:
-                  `cycle phase time_s x1_v` (phase 1: before the p1 falling edge, 2: before p2's)
-
-Any failure prints a message on stderr, exits non-zero and prints no figure.
-"""
+"""The long benches' figures from a run folder's wave.txt."""
 
 from __future__ import annotations
 

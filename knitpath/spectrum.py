@@ -1,29 +1,4 @@
-"""Windowed-FFT SNDR and SFDR of a bitstream (architecture.md, Measurement definitions; DR1).
-
-    window   4-term Blackman-Harris, periodic: w[n] = a0 - a1 cos(2 pi n/N) + a2 cos(4 pi n/N)
-             - a3 cos(6 pi n/N), a0..a3 = 0.35875, 0.48829, 0.14128, 0.01168
-    N        len(x), a power of two
-    band     bins 2 .. N/(2 OSR), computed from N and OSR (1024 for N = 2**17, OSR 64)
-    signal   the tone bin +-5 bins
-    noise    every other band bin
-    SNDR     10 log10(signal power / noise power)
-    SFDR     signal power / the largest single band bin outside the signal bins, in dBc
-
-Power spectrum scaling: P[k] = 2 |X[k]|^2 / (N sum w^2), so white noise of variance s^2 puts
-2 s^2 / N in each bin on average and a sinusoid of amplitude A sums to A^2/2 over its bins.
-
-DC: the window-weighted mean is removed before the FFT. The band starts at bin 2 to leave DC
-out, but the Blackman-Harris main lobe spreads a DC offset over bins 0..3; without the removal
-a 0.01 FS offset beside a -3 dBFS tone would put -48 dBc into bin 2 and read SNDR 48 dB.
-
-SFDR: a bin-centred sinusoid puts only a0^2 / (a0^2 + (a1^2 + a2^2 + a3^2)/2) = 0.499 of its
-power into its peak bin. `sfdr_dbc` refers the largest bin to the sinusoid it would be
-(largest bin / PEAK_SHARE), so a harmonic at -80 dBc reads -80 dBc; `sfdr_bin_dbc` is the plain
-ratio signal power / largest bin, 3.01 dB higher for such a spur.
-
-Test tone rule: the prime bin nearest fB/8, i.e. nearest N/(16 OSR) (bin 127 for N = 2**17,
-OSR 64: 19.38 kHz at 20 MHz), from `tone_bin`, never typed.
-"""
+"""Windowed-FFT SNDR and SFDR of a bitstream."""
 
 from __future__ import annotations
 
@@ -37,7 +12,7 @@ OSR = 64
 SIGNAL_HALF_WIDTH = 5     # signal = tone bin +- this many bins
 FIRST_BAND_BIN = 2        # band bins FIRST_BAND_BIN .. N/(2 OSR)
 
-# Share of a bin-centred sinusoid's power in its peak bin under the window.
+# share of a bin-centred sinusoid's power in its peak bin (0.499)
 PEAK_SHARE = BH4[0] ** 2 / (BH4[0] ** 2 + (BH4[1] ** 2 + BH4[2] ** 2 + BH4[3] ** 2) / 2)
 
 
@@ -109,7 +84,8 @@ def bin_frequency(k: float, n: int, fs: float) -> float:
 
 
 def power_spectrum(x, remove_dc: bool = True) -> np.ndarray:
-    """One-sided windowed power spectrum P[0 .. N/2] (scaling in the module doc)."""
+    """One-sided windowed power spectrum P[0 .. N/2], scaled so that white noise of variance s^2
+    puts 2 s^2 / N in each bin on average and a sinusoid of amplitude A sums to A^2 / 2."""
     x = np.asarray(x, dtype=float)
     if x.ndim != 1:
         raise SpectrumError(f"expected a 1-D sequence, got shape {x.shape}")
@@ -118,6 +94,9 @@ def power_spectrum(x, remove_dc: bool = True) -> np.ndarray:
     if not np.all(np.isfinite(x)):
         raise SpectrumError("sequence holds NaN or inf")
     w = blackman_harris(n)
+
+    # remove the weighted mean first, because the main lobe spreads DC over bins 0 to 3 and the
+    # band starts at bin 2 (without it a 0.01 FS offset beside a -3 dBFS tone reads 48 dB SNDR)
     if remove_dc:
         x = x - np.sum(w * x) / np.sum(w)
     spec = np.fft.rfft(w * x)

@@ -1,42 +1,4 @@
-"""Loop gain and phase margin by Tian's double injection, and the post script of the stability benches.
-
-The loop is broken at a tie between a driver node ``a`` (the OTA output, opp) and a load node ``b``
-(the integrator output net, xp) without moving any load: a 0 V probe source joins them, and a
-current source can inject into ``a``.  Two small-signal runs are made:
-
-* voltage run: the probe source carries ``Vz`` (its + terminal on ``b``, - terminal on ``a``, so
-  ``v_b - v_a = Vz``), the current source is zero.  Measured: ``v_a``.
-* current run: the probe is 0 V and ``Iz`` is injected into node ``a``.  Measured: ``i_ab``, the
-  current through the probe from ``a`` to ``b``.  (ngspice's ``i(vprobe)`` is the current into the
-  + terminal, i.e. from ``b`` to ``a``: ``i_ab = -i(vprobe)``.)
-
-With ``x = v_a / Vz + i_ab / Iz`` the loop gain (return ratio, positive for negative feedback) is
-
-    T = -x / (1 + x)
-
-which is Tian's result (M. Tian, V. Visvanathan, J. Hantgan, K. Kundert, "Striving for small-signal
-stability", IEEE Circuits and Devices Magazine, 2001) written for this probe orientation.  It is
-the same as Middlebrook's combination 1/(1+T) = 1/(1+Tv) + 1/(1+Ti) of the voltage loop gain
-Tv = -v_a/v_b and the current loop gain Ti = -i_driver/i_ab (i_driver = i_ab - Iz): for a driver of
-open-circuit voltage -A v_b and output impedance Zo into a load admittance Y, both give
-T = A / (1 + Zo Y), with every load in place.
-
-A fully differential loop is measured with one probe and one current source per side: the
-differential-mode (DM) quantities are p - n with the n-side sources in antiphase, the common-mode
-(CM) quantities p + n with both in phase; the injected amounts Vz and Iz are read from the same
-runs (v_b - v_a, and the current through an ammeter in series with each current source).
-
-Phase margin: at each frequency where |T| falls through 1, PM = 180 deg + arg T, with arg T
-unwrapped from the lowest frequency, where T must be positive real-ish (|arg T| < 90 deg and
-|T| > 1); otherwise the loop was measured backwards or is not a negative-feedback loop, and that is
-an error, never a number.
-
-CLI (the benches' post script):  python3 -m knitpath.stab [FOLDER]
-reads stab_dm_v.txt, stab_dm_i.txt, stab_cm_v.txt, stab_cm_i.txt (ngspice ``wrdata`` with
-wr_singlescale and wr_vecnames; complex vectors as real, imaginary column pairs) from FOLDER or
-$SIGNOFF_DIR and prints ``name = value`` lines; it exits non-zero with a message on a missing,
-empty or garbled file.
-"""
+"""Loop gain and phase margin by Tian's double injection, and the stability benches' post."""
 
 from __future__ import annotations
 
@@ -57,17 +19,16 @@ class StabError(Exception):
     """A measurement that cannot be made: bad data or a loop that is not a negative-feedback loop."""
 
 
-# ----------------------------------------------------------------------------------------------
-# Tian's loop gain
-# ----------------------------------------------------------------------------------------------
+# tian's loop gain
 
 def tian_loop_gain(v_a, v_b, i_ab, i_inj):
-    """Loop gain T from the two injections.
+    """Loop gain T at the tie of driver a and load b, positive real at low frequency for a
+    negative-feedback loop.
 
-    v_a, v_b : driver-side and load-side voltages of the voltage run (v_b - v_a is the injected Vz)
-    i_ab     : probe current from a to b in the current run
-    i_inj    : injected current (into a) in the current run
-    Returns T (complex array), positive real at low frequency for a negative-feedback loop.
+    The voltage run injects Vz = v_b - v_a through the 0 V probe, and the current run injects
+    i_inj into a, with i_ab the probe current from a to b. With x = v_a / Vz + i_ab / i_inj,
+    T = -x / (1 + x) (M. Tian, V. Visvanathan, J. Hantgan, K. Kundert, "Striving for small-signal
+    stability", IEEE Circuits and Devices Magazine, 2001, for this probe orientation).
     """
     v_a = np.asarray(v_a, dtype=complex)
     v_b = np.asarray(v_b, dtype=complex)
@@ -146,9 +107,7 @@ def worst(values):
     return values[key], key
 
 
-# ----------------------------------------------------------------------------------------------
 # ngspice wrdata files
-# ----------------------------------------------------------------------------------------------
 
 def read_wrdata(path):
     """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) of complex vectors.
@@ -208,6 +167,7 @@ def load_runs(folder):
     return runs
 
 
+# dm: p - n with the n-side sources in antiphase, cm: p + n with both in phase
 def _mode(vecs, ph, name, mode):
     p = vecs[f"{ph}_{name}p"]
     n = vecs[f"{ph}_{name}n"]
