@@ -21,7 +21,7 @@ cl1 p1d 0 130f
 cl2 p1db 0 130f
 
 * input: u from -0.354 to +0.354 V in 9 equal steps about 0.6 V, from 50 ohm a side
-* level 0 for cycles 0-4 (0 a warm-up), level k for cycles 4k+1 .. 4k+4; steps mid-phi2
+* level 0 in cycles 0 to 4 (0 a warm-up) and level k in cycles 4k+1 to 4k+4, stepping mid-phi2
 vinps vinp_s 0 pwl(0n 0.42300 245n 0.42300 246n 0.46725 445n 0.46725 446n 0.51150 645n 0.51150
 + 646n 0.55575 845n 0.55575 846n 0.60000 1045n 0.60000 1046n 0.64425 1245n 0.64425 1246n 0.68850
 + 1445n 0.68850 1446n 0.73275 1645n 0.73275 1646n 0.77700)
@@ -45,7 +45,7 @@ xs1n tpn p1 vcmi 0 sg13_lv_nmos w=2u l=0.13u ng=1
 xs2p tpp p2 vcmi 0 sg13_lv_nmos w=4u l=0.13u ng=1
 xs2n tpn p2 vcmi 0 sg13_lv_nmos w=4u l=0.13u ng=1
 
-* dac: dacp puts bpp on vrefp and bpn on vrefn, dacn the swap; integ1's n 2 um / p 4 um gates
+* dac with integ1's gates (NMOS 2 um, PMOS 4 um), dacp putting bpp on vrefp and bpn on vrefn
 * ideal selects, p2d and a polarity that alternates every cycle (it changes mid-phi1)
 vpol pol 0 pulse(0 {vdd} 10n 100p 100p 49.9n 100n)
 bdacp dacp 0 v = v(p2d)*u(v(pol) - 0.5*v(vdd))

@@ -1,7 +1,7 @@
 knitpath dc bench: bitstream mean against a DC input
 .include benches/modulator.inc
-* gear with KLU; reltol 2e-3 chosen from 544-cycle runs at every corner, abstol and vntol from
-* the loop bench (design notes)
+* gear and KLU at reltol 2e-3, chosen from 544-cycle runs at every corner, with the loop bench's
+* abstol and vntol
 .option method=gear reltol=2e-3 abstol=1e-9 vntol=1e-4 klu
 .param dcin=0.5
 * input from 50 ohm per side: dcin of full scale (0.5 V differential) around vcm

@@ -1,4 +1,4 @@
-* bench fixture of the modulator decks; each deck adds its input and its simulator options
+* fixture of the modulator decks
 .include cir/knitpath.spice
 .include cir/bias.spice
 .include cir/clkgen.spice
@@ -7,8 +7,8 @@
 .include cir/integ2.spice
 .include cir/summer.spice
 .include cir/comparator.spice
-* supply ramps from 0 over 100 ns; the references ramp with it (same shape, their own value), so no
-* junction is forward-biased while the supply is low
+* the references ramp with the supply over 100 ns, so that no junction is forward-biased while
+* the supply is low.
 .param tr=100n
 vdd vdd 0 pwl(0 0 {tr} {vdd})
 * bench references from 10 ohm
@@ -22,11 +22,11 @@ vvci vcis 0 pwl(0 0 {tr} 0.25)
 rvci vcis vcmi 10
 * 10 uA bias current sourced from the supply into the pin (so that the supply's power counts it)
 ibias vdd ibias 10u
-* clock 20 MHz, 50 % duty, 100 ps edges, from 50 ohm; first rising edge at 150 ns
+* 20 MHz clock, first rising edge at 150 ns
 vclk clks 0 pulse(0 {vdd} 150n 100p 100p 24.9n 50n)
 rclk clks clk 50
-* reset: high from power-up, released mid-phi2 of the 9th clock (587.5 ns), 100 ps edge, from 50 ohm;
-* cycle 0 of the measurements begins at the next phi1 (600 ns)
+* reset is released mid-phi2 of the 9th clock (587.5 ns), and cycle 0 of the measurements begins
+* at the next phi1 (600 ns).
 vrst rsts 0 pwl(0 0 {tr} {vdd} 587.5n {vdd} 587.6n 0)
 rrst rsts rst 50
 xdut vinp vinn vrefp vrefn vcm vcmi ibias clk rst dout vdd 0 knitpath

@@ -27,10 +27,9 @@ vmip1 0 nip1 0
 iinjp1 nip1 opp1 dc 0 ac 0
 vmin1 0 nin1 0
 iinjn1 nin1 opn1 dc 0 ac 0
-* summer stand-in: in phi1 the summer (cir/summer.spice) loads each integrator output with its 200 fF
-* C1/C2 in series with its floating top node (~0.23 pF more to the other inputs); an AC analysis
-* gives that floating node no DC path, so the bench stands in 200 fF cap_cmim per side to vcm
-* (11.49 um square), the heavier of the two loads
+* in phi1 the summer loads each integrator output with 200 fF in series with a floating top node,
+* which an AC analysis can't bias. 200 fF to vcm (11.49 um square) stands in for it, the heavier
+* of the two loads.
 xsm2p xp1 vcm1 cap_cmim w=11.49u l=11.49u
 xsm2n xn1 vcm1 cap_cmim w=11.49u l=11.49u
 

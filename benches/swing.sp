@@ -1,9 +1,9 @@
 knitpath swing bench: held and continuous x1 swing and the loop check, -2 dBFS sine at fs/256
 .include benches/modulator.inc
-* reltol 1e-4: at 5e-4 to 2e-3 the ff_cold run stops on a clock edge, and at 3e-4 the held peaks
-* fall outside the landed runs' spread; abstol and vntol as on the other long benches, without
-* which the ff_cold run stopped on a clock edge at 8.85 us (design notes). A numerical change as
-* small as 5 ps of input phase can move such a stop onto this run.
+* keep reltol at 1e-4. At 5e-4 to 2e-3 the ff_cold run stops on a clock edge, and at 3e-4 the held
+* peaks fall outside the landed runs' spread. Without the abstol and vntol of the other long
+* benches the ff_cold run stopped on a clock edge at 8.85 us, and a numerical change as small as
+* 5 ps of input phase can move such a stop onto this run.
 .option method=gear reltol=1e-4 abstol=1e-9 vntol=1e-4 klu
 
 * 0.397 V peak differential from 50 ohm per side, zero phase at the reset release (600 ns)
