@@ -19,7 +19,8 @@ module sinc3 #(
     logic [COUNT_WIDTH-1:0]  count;
     logic                    decimate;
 
-    assign sample = din ? WIDTH'(1) : -WIDTH'(1);
+    // the cast takes -1 itself, because Yosys's Verilog reader turned -WIDTH'(1) into +1
+    assign sample = din ? WIDTH'(1) : WIDTH'(-1);
     assign decimate = (count == COUNT_WIDTH'(RATIO - 1));
 
     // integrators at the bit rate
