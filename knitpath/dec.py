@@ -86,8 +86,11 @@ def call(command: list[str], what: str) -> str:
     return done.stdout
 
 
-def simulate(kind: str, folder: Path, bits: Path | None = None) -> dict[str, int]:
+def simulate(kind: str, folder: Path, bits: Path | None = None, netlist: Path | None = None,
+             cells: Path | None = None) -> dict[str, int]:
     source, names = BENCHES[kind]
+    if (netlist is None) != (cells is None):
+        raise DecError("a netlist needs its cell models, and cell models a netlist")
     folder.mkdir(parents=True, exist_ok=True)
     compiled = folder / f"{Path(source).stem}.vvp"
 
@@ -98,7 +101,9 @@ def simulate(kind: str, folder: Path, bits: Path | None = None) -> dict[str, int
             write_bits(bits, bits_from_model(folder))
         plusargs.append(f"+bits={bits}")
 
-    call(["iverilog", "-g2012", "-o", str(compiled), RTL, source], "iverilog")
+    # the cells' timing checks are left out: Icarus can't read their edge-sensitive paths
+    design = [RTL] if netlist is None else ["-gno-specify", str(cells), str(netlist)]
+    call(["iverilog", "-g2012", "-o", str(compiled), *design, source], "iverilog")
     output = call(["vvp", "-n", str(compiled), *plusargs], "vvp")
     (folder / f"{Path(source).stem}.log").write_text(output)
 
@@ -114,15 +119,18 @@ def main(argv=None) -> int:
     parser.add_argument("kind", choices=sorted(BENCHES))
     parser.add_argument("--dir", type=Path, help="work folder (default: SIGNOFF_DIR)")
     parser.add_argument("--bits", type=Path, help="bitstream file for bench (default: the model's)")
+    parser.add_argument("--netlist", type=Path, help="gate netlist in place of the RTL")
+    parser.add_argument("--cells", type=Path, help="Verilog models of the netlist's cells")
     args = parser.parse_args(argv)
 
     signoff_dir = os.environ.get("SIGNOFF_DIR")
     try:
         if signoff_dir or args.dir:
-            values = simulate(args.kind, Path(args.dir or signoff_dir), args.bits)
+            values = simulate(args.kind, Path(args.dir or signoff_dir), args.bits, args.netlist,
+                              args.cells)
         else:
             with tempfile.TemporaryDirectory(prefix="knitpath-dec-") as folder:
-                values = simulate(args.kind, Path(folder), args.bits)
+                values = simulate(args.kind, Path(folder), args.bits, args.netlist, args.cells)
     except (DecError, model.ModelError) as error:
         print(f"knitpath.dec {args.kind}: {error}", file=sys.stderr)
         return 1

@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import dec, model
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
@@ -101,6 +103,21 @@ def slacks(work: Path, results: Path, corner: str, liberty: list[str]) -> tuple[
     return float(found["max"]), float(found["min"])
 
 
+def netlist_bench(work: Path, results: Path) -> None:
+    """The decimator's bench on the final netlist, the module the flow built."""
+    netlist = results / "6_final.v"
+    cells = Path(flow_home()) / "platforms" / PLATFORM / "verilog" / "sg13g2_stdcell.v"
+    for path in (netlist, cells):
+        if not path.is_file():
+            raise FlowError(f"{path}: missing")
+    try:
+        values = dec.simulate("bench", work / "netlist_bench", netlist=netlist, cells=cells)
+    except (dec.DecError, model.ModelError) as error:
+        raise FlowError(f"bench on {netlist}: {error}") from error
+    if values["failures"] or values["words"] < 256:
+        raise FlowError(f"bench on {netlist}: {values['failures']} failures in {values['words']} words")
+
+
 def main() -> int:
     try:
         work = work_folder()
@@ -121,6 +138,7 @@ def main() -> int:
             setup, hold = slacks(work, results, corner, libs[corner])
             figures[f"setup_slack_{corner}_ns"] = setup
             figures[f"hold_slack_{corner}_ns"] = hold
+        netlist_bench(work, results)
     except (FlowError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

@@ -69,3 +69,10 @@ def test_bench_fails_without_bits(tmp_path, content):
 def test_figures_refuse_a_missing_or_garbled_line(output):
     with pytest.raises(dec.DecError):
         dec.figures(output, ("failures", "words"))
+
+
+def test_a_netlist_needs_its_cell_models(tmp_path):
+    done = command("bench", tmp_path / "run", "--netlist", str(tmp_path / "netlist.v"))
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "cell models" in done.stderr
