@@ -16,7 +16,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= $(SYSTEM_PYTHON)
 
-.PHONY: all venv test build layout layout-png sim dc-all signoff integ1 crossings blocks bench-% model sweep dec flow clean
+.PHONY: all venv test build layout layout-png sim dc-all signoff integ1 crossings blocks bench-% model sweep hot-small-caps dec flow clean
 
 all: test build
 
@@ -94,6 +94,10 @@ sweep: build/gds/integ1.gds build/extracted/integ1_merged.spice | $(VENV_STAMP)
 	-signoff sim $(CFG) model --corner $(CORNER)
 	$(PYTHON) -m knitpath.sweep build/signoff/knitpath.sim.model/spec/model/$(CORNER)/parameters.txt \
 	  build/sweep/$(CORNER) doc/plots
+
+# the model at 85 C with small capacitors, a corner the sign-off never pairs (a few minutes)
+hot-small-caps: build/gds/integ1.gds build/extracted/integ1_merged.spice | $(VENV_STAMP)
+	signoff sim benches/hot_small_caps.toml model
 
 # the decimator: word-by-word bench on the model's bitstream and the reset test (Icarus)
 dec: | $(VENV_STAMP)
