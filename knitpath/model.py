@@ -167,6 +167,7 @@ def need(fig: dict[str, float], bench: str, name: str) -> float:
 
 CAP_LINE = re.compile(r"^\s*x\S*\s+(\S+)\s+(\S+)\s+cap_cmim\b(.*)$", re.IGNORECASE)
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+CAP_LIB = re.compile(r"^\s*\.lib\s+(\S*cornerCAP\.lib)\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 def si_value(text: str) -> float:
@@ -176,15 +177,70 @@ def si_value(text: str) -> float:
     return float(m.group(1)) * SI[m.group(2)]
 
 
-def cap_areas(netlist_text: str) -> dict[str, dict[frozenset, float]]:
-    """Per subcircuit, the summed cap_cmim area (um2) between each pair of nets."""
-    areas: dict[str, dict[frozenset, float]] = {}
+def number(text: str, where: str) -> float:
+    """A kit parameter written as a product of plain numbers (0.9*1.5E-15)."""
+    try:
+        return math.prod(float(f) for f in text.split("*"))
+    except ValueError:
+        raise ModelError(f"{where}: can't read {text!r} as a number") from None
+
+
+@dataclass(frozen=True)
+class CapModel:
+    area: float       # F/um2
+    perimeter: float  # F/um
+
+    def capacitance(self, w_um: float, l_um: float) -> float:
+        return self.area * w_um * l_um + self.perimeter * 2 * (w_um + l_um)
+
+
+def cap_model(header_text: str) -> CapModel:
+    """cap_cmim's terms at the header's capacitor corner: the kit's cmim_core model takes
+    CJ = cap_carea (per um2, set by the cornerCAP.lib section) and CJSW (per um of perimeter)."""
+    m = CAP_LIB.search(header_text)
+    if not m:
+        raise ModelError("the corner header has no .lib line for cornerCAP.lib")
+    corners, section = Path(m.group(1)), m.group(2)
+    if not corners.is_file():
+        raise ModelError(f"{corners} is missing")
+    block = re.search(rf"^\.LIB\s+{re.escape(section)}\s*$(.*?)^\.ENDL",
+                      corners.read_text(), re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not block:
+        raise ModelError(f"{corners} has no section {section}")
+    area = re.search(r"^\.param\s+cap_carea\s*=\s*(\S+)\s*$", block.group(1),
+                     re.IGNORECASE | re.MULTILINE)
+    models = re.findall(r"^\.include\s+(\S+)\s*$", block.group(1), re.IGNORECASE | re.MULTILINE)
+    if not area or not models:
+        raise ModelError(f"{corners} {section}: no cap_carea or no model file")
+    core = re.search(r"^\.model\s+cmim_core\s+C\s*\((.*?)\)",
+                     (corners.parent / models[-1]).read_text(), re.IGNORECASE | re.MULTILINE)
+    if not core:
+        raise ModelError(f"{models[-1]} has no cmim_core model")
+    terms = dict(re.findall(r"(\w+)\s*=\s*(\S+)", core.group(1).upper()))
+    if terms.get("CJ") != "CAP_CAREA" or "CJSW" not in terms:
+        raise ModelError(f"{models[-1]}: cmim_core's CJ is not cap_carea or it has no CJSW")
+    return CapModel(number(area.group(1), section), number(terms["CJSW"], models[-1]))
+
+
+def corner_header(netlist: Path) -> Path:
+    """The corner header that goes with a run's netlist: the model bench's header.spice beside it,
+    or the deck (run.sp) that a swing run's cells came with."""
+    for name in ("header.spice", "run.sp"):
+        path = netlist.parent / name
+        if path.is_file():
+            return path
+    raise ModelError(f"no header.spice or run.sp beside {netlist}")
+
+
+def cap_values(netlist_text: str, cap: CapModel) -> dict[str, dict[frozenset, float]]:
+    """Per subcircuit, the summed cap_cmim capacitance (F) between each pair of nets."""
+    caps: dict[str, dict[frozenset, float]] = {}
     current = None
     for line in netlist_text.splitlines():
         m = SUBCKT.match(line)
         if m:
             current = m.group(1).lower()
-            areas.setdefault(current, {})
+            caps.setdefault(current, {})
             continue
         if re.match(r"^\s*\.ends", line, re.IGNORECASE):
             current = None
@@ -194,30 +250,31 @@ def cap_areas(netlist_text: str) -> dict[str, dict[frozenset, float]]:
             params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", c.group(3)))
             if "w" not in params or "l" not in params:
                 raise ModelError(f"cap_cmim without w and l: {line.strip()}")
-            area = si_value(params["w"]) * si_value(params["l"]) * 1e12
-            area *= float(params.get("m", 1))
+            value = cap.capacitance(si_value(params["w"]) * 1e6, si_value(params["l"]) * 1e6)
+            value *= float(params.get("m", 1))
             key = frozenset((c.group(1).lower(), c.group(2).lower()))
-            areas[current][key] = areas[current].get(key, 0.0) + area
-    return areas
+            caps[current][key] = caps[current].get(key, 0.0) + value
+    return caps
 
 
-def ratio(areas, cell: str, num: tuple[str, str], den: tuple[str, str]) -> float:
-    if cell not in areas:
+def ratio(caps, cell: str, num: tuple[str, str], den: tuple[str, str]) -> float:
+    if cell not in caps:
         raise ModelError(f"the netlist has no subcircuit {cell}")
-    top = areas[cell].get(frozenset(num), 0.0)
-    bottom = areas[cell].get(frozenset(den), 0.0)
+    top = caps[cell].get(frozenset(num), 0.0)
+    bottom = caps[cell].get(frozenset(den), 0.0)
     if top <= 0 or bottom <= 0:
         raise ModelError(f"{cell}: no cap_cmim between {num} or between {den}")
     return top / bottom
 
 
-def loop_coefficients(netlist: Path) -> dict[str, float]:
-    areas = cap_areas(netlist.read_text())
+def loop_coefficients(netlist: Path, header: Path | None = None) -> dict[str, float]:
+    cap = cap_model((header or corner_header(netlist)).read_text())
+    caps = cap_values(netlist.read_text(), cap)
     return {
-        "a1": ratio(areas, "integ1", ("tp", "csp"), ("xp", "vgp")),
-        "a2": ratio(areas, "integ2", ("tp", "bp"), ("xp", "vgp")),
-        "c1": ratio(areas, "summer", ("cmp", "b1p"), ("cmp", "bffp")),
-        "c2": ratio(areas, "summer", ("cmp", "b2p"), ("cmp", "bffp")),
+        "a1": ratio(caps, "integ1", ("tp", "csp"), ("xp", "vgp")),
+        "a2": ratio(caps, "integ2", ("tp", "bp"), ("xp", "vgp")),
+        "c1": ratio(caps, "summer", ("cmp", "b1p"), ("cmp", "bffp")),
+        "c2": ratio(caps, "summer", ("cmp", "b2p"), ("cmp", "bffp")),
     }
 
 

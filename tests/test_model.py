@@ -20,7 +20,18 @@ IDEAL = {
 }
 
 
-def test_cap_ratios_from_a_netlist():
+def kit_files(folder: Path, section: str = "cap_typ", carea: str = "1.5E-15") -> Path:
+    (folder / "cornerCAP.lib").write_text(
+        f".LIB {section}\n.param cap_carea = {carea}\n.param cap_cpara = 1.0\n\n"
+        ".include capacitors_mod.lib\n.ENDL {section}\n")
+    (folder / "capacitors_mod.lib").write_text(
+        ".model cmim_core C (TC1=3.6E-6 TC2=2E-9 TNOM=27 CJ=cap_carea CJSW=40E-18)\n")
+    header = folder / "header.spice"
+    header.write_text(f"* tt\n.lib {folder / 'cornerCAP.lib'} {section}\n.temp 27\n")
+    return header
+
+
+def test_cap_ratios_from_a_netlist(tmp_path):
     text = """.subckt integ1 csp xp
 X1 tp csp cap_cmim l=10u w=10u
 X2 csp tp cap_cmim l=10u w=10u
@@ -28,16 +39,61 @@ x3 xp vgp cap_cmim w=20u l=20u
 .ends
 .subckt summer cmp
 xa cmp bffp cap_cmim w=5u l=5u
-xb cmp b1p cap_cmim w=10u l=20u
+xb cmp b1p cap_cmim w=10u l=20u m=2
 .ends
 """
-    areas = m.cap_areas(text)
-    assert m.ratio(areas, "integ1", ("tp", "csp"), ("xp", "vgp")) == pytest.approx(0.5)
-    assert m.ratio(areas, "summer", ("cmp", "b1p"), ("cmp", "bffp")) == pytest.approx(8.0)
+    cap = m.cap_model(kit_files(tmp_path).read_text())
+    assert cap.area == pytest.approx(1.5e-15) and cap.perimeter == pytest.approx(40e-18)
+    caps = m.cap_values(text, cap)
+
+    # two 10 um squares against one 20 um square: 303.2 against 603.2 fF, not the areas' 0.5
+    a1 = m.ratio(caps, "integ1", ("tp", "csp"), ("xp", "vgp"))
+    assert a1 == pytest.approx(303.2 / 603.2)
+    assert a1 != pytest.approx(0.5, rel=1e-3)
+
+    # 2 x (300 + 2.4) fF against 37.5 + 0.8 fF: 15.791, where the areas alone give 16
+    c1 = m.ratio(caps, "summer", ("cmp", "b1p"), ("cmp", "bffp"))
+    assert c1 == pytest.approx(604.8 / 38.3)
+    assert c1 != pytest.approx(16.0, rel=1e-3)
     with pytest.raises(m.ModelError):
-        m.ratio(areas, "integ2", ("tp", "bp"), ("xp", "vgp"))
+        m.ratio(caps, "integ2", ("tp", "bp"), ("xp", "vgp"))
     with pytest.raises(m.ModelError):
-        m.ratio(areas, "summer", ("cmp", "b2p"), ("cmp", "bffp"))
+        m.ratio(caps, "summer", ("cmp", "b2p"), ("cmp", "bffp"))
+
+
+def test_summer_ratio_at_the_kit_corners(tmp_path):
+    text = ".subckt summer cmp\nxa cmp bffp cap_cmim w=4.03u l=4.03u\nxb cmp b1p cap_cmim w=11.5u l=11.5u\n.ends\n"
+    typ = m.cap_values(text, m.cap_model(kit_files(tmp_path).read_text()))
+    assert m.ratio(typ, "summer", ("cmp", "b1p"), ("cmp", "bffp")) == pytest.approx(8.006, abs=1e-3)
+    wcs = m.cap_values(text, m.cap_model(kit_files(tmp_path, "cap_wcs", "1.1*1.5E-15").read_text()))
+    assert m.ratio(wcs, "summer", ("cmp", "b1p"), ("cmp", "bffp")) == pytest.approx(8.019, abs=1e-3)
+
+
+def test_cap_model_fails_without_its_corner(tmp_path):
+    header = kit_files(tmp_path)
+    with pytest.raises(m.ModelError):
+        m.cap_model("* tt\n.temp 27\n")
+    with pytest.raises(m.ModelError):
+        m.cap_model(header.read_text().replace("cap_typ", "cap_nokit"))
+    kit_files(tmp_path, carea="mc_cap_carea")
+    with pytest.raises(m.ModelError):
+        m.cap_model(header.read_text())
+
+
+def test_loop_coefficients_find_the_header_beside_the_netlist(tmp_path):
+    kit_files(tmp_path)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(
+        ".subckt integ1 a\nx1 tp csp cap_cmim w=10u l=10u\nx2 xp vgp cap_cmim w=20u l=20u\n.ends\n"
+        ".subckt integ2 a\nx1 tp bp cap_cmim w=10u l=10u\nx2 xp vgp cap_cmim w=10u l=20u\n.ends\n"
+        ".subckt summer a\nx1 cmp bffp cap_cmim w=5u l=5u\nx2 cmp b1p cap_cmim w=10u l=20u\n"
+        "x3 cmp b2p cap_cmim w=10u l=20u\n.ends\n")
+    k = m.loop_coefficients(netlist)
+    assert k["a1"] == pytest.approx(151.6 / 603.2) and k["a2"] == pytest.approx(151.6 / 302.4)
+    assert k["c1"] == pytest.approx(302.4 / 38.3) and k["c2"] == k["c1"]
+    (tmp_path / "header.spice").unlink()
+    with pytest.raises(m.ModelError):
+        m.loop_coefficients(netlist)
 
 
 def test_figures_skip_words_and_garbage():
