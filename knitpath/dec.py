@@ -32,7 +32,7 @@ class DecError(Exception):
 NOMINAL = {
     "vref": ideal.VREF_V, "a1": ideal.A1, "a2": ideal.A2, "c1": ideal.C1, "c2": ideal.C2,
     "beta1": 1 / (1 + ideal.A1), "beta2": 1 / (1 + ideal.A2), "kick": 0.0, "tau1": 1e-9,
-    "slew1": 1e9, "t_phase": model.T_PHASE, "x1_limit": 1.0, "offset": 0.0,
+    "slew1": 1e9, "t_phase": 23e-9, "x1_limit": 1.0, "offset": 0.0,
     "h0": 0.0, "h1": 1.0, "h2": 0.0, "h3": 0.0,
     "sigma_ph1": 20e-6, "sigma_ph2": 20e-6, "sigma_flicker": 0.0,
     "gain2": 1e4, "gain_points": 2, "gain_x0": -1.0, "gain_a0": 1e4, "gain_x1": 1.0, "gain_a1": 1e4,

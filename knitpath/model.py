@@ -28,9 +28,7 @@ SEEDS = (1, 2, 3, 4)
 SWING_LEVEL_V = 0.397
 SWING_FREQ = 78.125e3
 FS = 20e6
-T_PHASE = 23e-9           # the integrating phase at 20 MHz
 SWING_CYCLES = 288
-STEP_U_MINUS_V = 0.9      # step1's DAC step, |u - v vref| in V diff
 FLICKER_TO_SAMPLE = math.sqrt(spectrum.OSR)
 
 BLOCK_BENCHES = ("stab1", "stab2", "step1", "noise1", "range1", "bootlin")
@@ -336,16 +334,19 @@ def parameters(block: dict[str, dict[str, float]], coefficients: dict[str, float
     h = switch_polynomial(block["bootlin"])
     a1 = coefficients["a1"]
     kick_dev = max(need(st, "step1", "kick_dn_v"), need(st, "step1", "kick_up_v"))
+    step_v = need(st, "step1", "step_v")
+    if step_v <= 0:
+        raise ModelError(f"step1: step_v = {step_v}")
     slew_vus = 2 * min(need(st, "step1", "rec_rate_dn_vus"), need(st, "step1", "rec_rate_up_vus"))
     p = {
         "vref": VREF_V,
         **coefficients,
         "beta1": need(s1, "stab1", "beta_ph2"),
         "beta2": need(s2, "stab2", "beta_ph2"),
-        "kick": max(kick_dev / STEP_U_MINUS_V - a1, 0.0),
+        "kick": max(kick_dev / step_v - a1, 0.0),
         "tau1": 1 / (2 * math.pi * need(s1, "stab1", "ugf_ph2_mhz") * 1e6),
         "slew1": slew_vus * 1e6,
-        "t_phase": T_PHASE,
+        "t_phase": need(st, "step1", "t_phase_ns") * 1e-9,
         "x1_limit": output_limit(block["range1"]),
         "offset": 0.0,
         "h0": float(h[0]), "h1": float(h[1]), "h2": float(h[2]), "h3": float(h[3]),
