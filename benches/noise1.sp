@@ -17,12 +17,15 @@ rrn vrefn_s vrefn 10
 * ph1: sampling network
 ib1a vdd ibias1 10u
 xb1 ibias1 ib11 ib21 vdd 0 bias
-* the bootstrapped switch (on, p1d), as its 300 ohm Ron budget: a noisy resistor to the input CM
-rcsp1 csp1 vcm 300
-rcsn1 csn1 vcm 300
+* the bootstrapped switch's main device, on: a static analysis can't clock the switch, so its gate
+* is held at the boosted level, the input's dc level plus vdd
+egsw1 gsw1 0 value={v(vcm) + v(vdd)}
+xsw1p csp1 gsw1 vcm 0 sg13_lv_nmos w=7u l=0.13u ng=2
+xsw1n csn1 gsw1 vcm 0 sg13_lv_nmos w=7u l=0.13u ng=2
 xi11 csp1 csn1 vrefp vrefn vcm vcmi xp1 xn1 xp1 xn1 hi 0 0 hi 0 hi 0 hi 0 ib11 vdd 0 integ1
 xi21 xp1 xn1 vcm vcmi x2p1 x2n1 x2p1 x2n1 hi 0 hi 0 0 hi 0 hi 0 ib21 vdd 0 integ2
-* summer placeholder (cir/summer.spice not yet written): 200 fF per side on x1 and x2
+* summer stand-in: in phi1 the summer loads each integrator output with its 200 fF C1/C2 in series
+* with its floating top node, which an AC analysis gives no DC path; 200 fF per side to vcm
 xsm1p xp1 vcm cap_cmim w=11.49u l=11.49u
 xsm1n xn1 vcm cap_cmim w=11.49u l=11.49u
 xsm2p x2p1 vcm cap_cmim w=11.49u l=11.49u
@@ -32,6 +35,9 @@ enz1 nz1 0 value={v(csp1) - v(xi11.tp) - v(csn1) + v(xi11.tn)}
 * ph2: integrating network
 ib1b vdd ibias2 10u
 xb2 ibias2 ib12 ib22 vdd 0 bias
+* the bootstrapped switch's main device, off
+xsw2p csp2 0 vcm 0 sg13_lv_nmos w=7u l=0.13u ng=2
+xsw2n csn2 0 vcm 0 sg13_lv_nmos w=7u l=0.13u ng=2
 xi12 csp2 csn2 vrefp vrefn vcm vcmi xp2 xn2 xp2 xn2 0 hi hi 0 hi 0 0 hi 0 ib12 vdd 0 integ1
 xi22 xp2 xn2 vcm vcmi x2p2 x2n2 x2p2 x2n2 0 hi 0 hi hi 0 hi 0 0 ib22 vdd 0 integ2
 enz2 nz2 0 value={v(xi12.tp) - v(csp2) - v(xi12.tn) + v(csn2)}

@@ -24,6 +24,9 @@ ib vdd ibias 10u
 xb ibias ib1 ib2 vdd 0 bias
 
 * integ1 in phi2 (integrate), as stab1's second copy
+* the bootstrapped switch's main device, off in phi2
+xswp csp 0 vcm 0 sg13_lv_nmos w=7u l=0.13u ng=2
+xswn csn 0 vcm 0 sg13_lv_nmos w=7u l=0.13u ng=2
 xi1 csp csn vrefp vrefn vcm vcmi opp opn xp xn 0 hi hi 0 hi 0 0 hi 0 ib1 vdd 0 integ1
 * dm voltage injection at the opp/xp tie (ac only)
 vprbp xp opp dc 0 ac 1

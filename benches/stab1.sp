@@ -30,9 +30,11 @@ rrn2 vrefn_s2 vrefn2 10
 * copy ph1: integ1 in phi1 (hold)
 ib1a vdd ibias1 10u
 xb1 ibias1 ib11 ib21 vdd 0 bias
-* inputs: bootstrapped switch on (p1d), ~300 ohm from the input common mode
-rcsp1 csp1 vcm1 300
-rcsn1 csn1 vcm1 300
+* inputs through the bootstrapped switch's main device, on: a static analysis can't clock the
+* switch, so its gate is held at the boosted level, the input's dc level plus vdd
+egsw1 gsw1 0 value={v(vcm1) + v(vdd)}
+xsw1p csp1 gsw1 vcm1 0 sg13_lv_nmos w=7u l=0.13u ng=2
+xsw1n csn1 gsw1 vcm1 0 sg13_lv_nmos w=7u l=0.13u ng=2
 *        csp  csn  vrefp vrefn vcm vcmi opp  opn  xp  xn  p1 p1b p2 p2b dacp dacpb dacn dacnb rst ib
 xi11 csp1 csn1 vrefp1 vrefn1 vcm1 vcmi1 opp1 opn1 xp1 xn1 hi 0 0 hi 0 hi 0 hi 0 ib11 vdd 0 integ1
 vprbp1 xp1 opp1 dc 0 ac 0
@@ -55,6 +57,9 @@ xsm2n x2n1 vcm1 cap_cmim w=11.49u l=11.49u
 * copy ph2: integ1 in phi2 (integrate)
 ib1b vdd ibias2 10u
 xb2 ibias2 ib12 ib22 vdd 0 bias
+* the bootstrapped switch's main device, off
+xsw2p csp2 0 vcm2 0 sg13_lv_nmos w=7u l=0.13u ng=2
+xsw2n csn2 0 vcm2 0 sg13_lv_nmos w=7u l=0.13u ng=2
 xi12 csp2 csn2 vrefp2 vrefn2 vcm2 vcmi2 opp2 opn2 xp2 xn2 0 hi hi 0 hi 0 0 hi 0 ib12 vdd 0 integ1
 vprbp2 xp2 opp2 dc 0 ac 0
 vprbn2 xn2 opn2 dc 0 ac 0
