@@ -4,7 +4,10 @@ knitpath comparator bench: decision time through the summer at 1 mV and 10 uV, s
 .include cir/comparator.spice
 
 vdd vdd 0 {vdd}
-vvcm vcm 0 0.60
+* vcm from 10 ohm with the top cell's 2 pF decoupling
+vvcm vcms 0 0.60
+rvcm vcms vcm 10
+xdvcm vcm 0 cap_cmim w=36.5u l=36.5u
 vclk clks 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
 rclk clks clk 50
 vrst rst 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
@@ -17,7 +20,7 @@ xclk clk rst p1 p1b p1d p1db p2 p2b p2d p2db clkc vdd 0 clkgen
 * then sit far apart, where the StrongARM's turn-on kick once decided them wrongly.
 .param g1=0.4495 gu=0.0561 ua=0.236
 .param d1={1m/g1} d2={2m/g1} d10={10u/g1} d50={50m/g1} du={gu*ua/g1}
-vx1p x1p 0 pwl(
+vx1p x1ps 0 pwl(
 + 0n {0.6-d50/2} 50n {0.6-d50/2} 50.1n {0.6+d1/2} 100n {0.6+d1/2} 100.1n {0.6-d1/2}
 + 150n {0.6-d1/2} 150.1n {0.6+d10/2} 200n {0.6+d10/2} 200.1n {0.6-d10/2} 250n {0.6-d10/2}
 + 250.1n {0.6+d50/2} 300n {0.6+d50/2} 300.1n {0.6-d1/2} 350n {0.6-d1/2} 350.1n {0.6+d1/2}
@@ -28,7 +31,7 @@ vx1p x1p 0 pwl(
 + 850n {0.6-d1/2-du/2} 850.1n {0.6+d2/2+du/2} 900n {0.6+d2/2+du/2} 900.1n {0.6-d2/2-du/2}
 + 950n {0.6-d2/2-du/2}
 + )
-vx1n x1n 0 pwl(
+vx1n x1ns 0 pwl(
 + 0n {0.6+d50/2} 50n {0.6+d50/2} 50.1n {0.6-d1/2} 100n {0.6-d1/2} 100.1n {0.6+d1/2}
 + 150n {0.6+d1/2} 150.1n {0.6-d10/2} 200n {0.6-d10/2} 200.1n {0.6+d10/2} 250n {0.6+d10/2}
 + 250.1n {0.6-d50/2} 300n {0.6-d50/2} 300.1n {0.6+d1/2} 350n {0.6+d1/2} 350.1n {0.6-d1/2}
@@ -58,8 +61,22 @@ vun uns 0 pwl(
 + )
 rup ups vinp 50
 run uns vinn 50
-vx2p x2p 0 0.6
-vx2n x2n 0 0.6
+vx2p x2ps 0 0.6
+vx2n x2ns 0 0.6
+
+* x1 and x2 through the integrators' output impedance in phi1, so that the StrongARM's kickback moves
+* them. The cells can't hold the bench's levels to 10 uV, so each side is a resistor in parallel with
+* a capacitor, fitted to the differential output impedance of stab1's and stab2's phi1 copies at tt
+* less their 200 fF summer stand-in: 1.1 kohm up to 10 MHz and 0.94 pF above 1 GHz for integ1,
+* 1.7 kohm and 0.80 pF for integ2.
+rx1p x1ps x1p 1.1k
+cx1p x1ps x1p 0.94p
+rx1n x1ns x1n 1.1k
+cx1n x1ns x1n 0.94p
+rx2p x2ps x2p 1.7k
+cx2p x2ps x2p 0.80p
+rx2n x2ns x2n 1.7k
+cx2n x2ns x2n 0.80p
 xsum vinp vinn x1p x1n x2p x2n cmp cmn vcm p1 p1b p1d p1db p2 p2b vdd 0 summer
 xdut cmp cmn clkc p2d dacp dacpb dacn dacnb dout vdd 0 comparator
 
