@@ -56,8 +56,8 @@ xbsn inn csn p1d p1db vdd 0 bootsw
 xi1 csp csn vrefp vrefn vcm vcmi xp xn xp xn p1 p1b p2 p2b dacp dacpb dacn dacnb rst ib1 vdd 0 integ1
 xi2 xp xn vcm vcmi x2p x2n x2p x2n p1 p1b p1d p1db p2 p2b p2d p2db rst ib2 vdd 0 integ2
 xsum inp inn xp xn x2p x2n cmp cmn vcm p1 p1b p1d p1db p2 p2b vdd 0 summer
-* the comparator decides on the summer as in the loop; its selects are left open, the bench's drive
-* integ1
+* the comparator decides on the summer as in the loop; integ1's DAC takes the bench's selects, so
+* the comparator's are left open
 xcmp cmp cmn clkc p2d cdp cdpb cdn cdnb dout vdd 0 comparator
 
 * wire loads between blocks, as in the top cell
