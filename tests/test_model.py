@@ -91,7 +91,13 @@ def test_loop_coefficients_find_the_header_beside_the_netlist(tmp_path):
     k = m.loop_coefficients(netlist)
     assert k["a1"] == pytest.approx(151.6 / 603.2) and k["a2"] == pytest.approx(151.6 / 302.4)
     assert k["c1"] == pytest.approx(302.4 / 38.3) and k["c2"] == k["c1"]
-    (tmp_path / "header.spice").unlink()
+
+    # a swing run's deck carries the corner's lines before its cells
+    header = tmp_path / "header.spice"
+    (tmp_path / "run.sp").write_text(header.read_text() + ".include cells.spice\n")
+    header.unlink()
+    assert m.loop_coefficients(netlist) == k
+    (tmp_path / "run.sp").unlink()
     with pytest.raises(m.ModelError):
         m.loop_coefficients(netlist)
 
