@@ -24,7 +24,7 @@ SNDR_LEVEL_DBFS = -3.0
 RECORD = 2 ** 17
 TONE_BIN = 127
 DISCARD = 1024
-SEEDS = (1, 2, 3, 4)
+SEEDS = tuple(range(1, 17))  # a 4-seed figure moved 0.56 dB with a parameter's tenth digit
 SWING_LEVEL_V = 0.397
 SWING_FREQ = 78.125e3
 FS = 20e6
@@ -380,11 +380,15 @@ def bench_model(env: Env) -> list[tuple[str, float]]:
     rows = done[-1]
 
     avg = spectrum.sndr_averaged(records, tone_bin=TONE_BIN)
+    single = [r.sndr_db for r in avg.records]
     mean_p = np.mean([spectrum.power_spectrum(r) for r in records], axis=0)
     spur = spectrum.analyse(mean_p, RECORD, tone_bin=TONE_BIN)
     quiet_res = spectrum.sndr_sfdr(rows[DISCARD:, 1], tone_bin=TONE_BIN)
     return [
         ("sndr_db", avg.sndr_db),
+        ("seeds", len(records)),
+        ("sndr_single_min_db", min(single)),
+        ("sndr_single_max_db", max(single)),
         ("sfdr_dbc", spur.sfdr_dbc),
         ("sfdr_bin", spur.spur_bin),
         ("sndr_noiseless_db", quiet_res.sndr_db),
