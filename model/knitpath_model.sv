@@ -19,7 +19,10 @@ module knitpath_model;
     localparam int GAIN_POINTS = 16;
     real gain_x[GAIN_POINTS];
     real gain_a[GAIN_POINTS];
+    real gain_sum[GAIN_POINTS];
+    real ground_zero;
     int  gain_n;
+    localparam int SOLVE_STEPS = 3;
     real gain2;
 
     // run
@@ -66,6 +69,31 @@ module knitpath_model;
         return gain_a[gain_n-1];
     endfunction
 
+    // integral of dv/A(v) where A is linear from a_lo to a_hi
+    function automatic real segment_integral(input real lo, input real hi, input real a_lo,
+                                             input real a_hi);
+        if ($abs(a_hi - a_lo) <= 1e-9 * a_lo) return (hi - lo) / a_lo;
+        return (hi - lo) * $ln(a_hi / a_lo) / (a_hi - a_lo);
+    endfunction
+
+    // integral of dv/A(v) from the table's first point, A linear between points and flat beyond
+    function automatic real gain_integral(input real x);
+        real s;
+        if (x <= gain_x[0]) return (x - gain_x[0]) / gain_a[0];
+        for (int i = 1; i < gain_n; i++)
+            if (x <= gain_x[i]) begin
+                s = (x - gain_x[i-1]) / (gain_x[i] - gain_x[i-1]);
+                return gain_sum[i-1] + segment_integral(gain_x[i-1], x, gain_a[i-1],
+                                                        gain_a[i-1] + s * (gain_a[i] - gain_a[i-1]));
+            end
+        return gain_sum[gain_n-1] + (x - gain_x[gain_n-1]) / gain_a[gain_n-1];
+    endfunction
+
+    // virtual ground of OTA1 with its differential output at x, the large-signal relation
+    function automatic real ground(input real x);
+        return ground_zero - gain_integral(x);
+    endfunction
+
     // slew at slew1 until the remaining step is slew1*tau1, then exponential
     function automatic real settle(input real start, input real target);
         real step, sign, t_slew;
@@ -87,7 +115,7 @@ module knitpath_model;
 
     // one clock cycle: phi1 samples and decides, phi2 integrates
     task automatic step_cycle(input real u_in, input int v_forced);
-        real a, g, alpha, g2, alpha2, target, start, x1_sampled;
+        real drive, g2, alpha2, target, start, x1_sampled;
 
         us = h0 + h1 * u_in + h2 * u_in * u_in + h3 * u_in * u_in * u_in
              + gauss(sigma_ph1) + gauss(sigma_flicker);
@@ -96,11 +124,14 @@ module knitpath_model;
         held_ph1 = x1;
         x1_sampled = x1;
 
-        // charge balance on Ci1 with finite gain a and feedback factor beta1
-        a = gain_at(x1);
-        g = 1.0 / (1.0 + 1.0 / (a * beta1));
-        alpha = (1.0 + (1.0 / beta1 - a1) / a) * g;
-        target = alpha * x1 + g * a1 * (us + gauss(sigma_ph2) - v * vref);
+        // charge balance on Ci1, the virtual ground e from the gain table at the output held
+        // through phi1 (x1) and at the settled output x:
+        // x - e(x)/beta1 = x1 - (1/beta1 - a1) e(x1) + a1 (us - v vref), solved by Newton steps
+        drive = x1 - (1.0 / beta1 - a1) * ground(x1) + a1 * (us + gauss(sigma_ph2) - v * vref);
+        target = drive;
+        for (int i = 0; i < SOLVE_STEPS; i++)
+            target -= (target - ground(target) / beta1 - drive)
+                      / (1.0 + 1.0 / (beta1 * gain_at(target)));
         start = x1 + kick * (v * vref - us);
         x1 = clip(settle(start, target));
         held_ph2 = x1;
@@ -142,6 +173,14 @@ module knitpath_model;
             gain_x[i] = need($sformatf("gain_x%0d", i));
             gain_a[i] = need($sformatf("gain_a%0d", i));
         end
+        gain_sum[0] = 0.0;
+        for (int i = 1; i < gain_n; i++) begin
+            if (gain_x[i] <= gain_x[i-1] || gain_a[i] <= 0.0 || gain_a[i-1] <= 0.0)
+                $fatal(1, "model: gain table point %0d out of order or not positive", i);
+            gain_sum[i] = gain_sum[i-1] + segment_integral(gain_x[i-1], gain_x[i], gain_a[i-1],
+                                                           gain_a[i]);
+        end
+        ground_zero = gain_integral(0.0);
         seed_real = need("seed");
         seed = longint'(seed_real) * 64'd2654435761 + 64'd88172645463325252;
         if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model: mode missing");

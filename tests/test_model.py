@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from knitpath import ideal
+from knitpath import ideal, spectrum
 from knitpath import model as m
 
 NEEDS_ICARUS = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
@@ -153,3 +153,48 @@ def test_run_env_takes_the_header_from_the_deck(tmp_path):
     (tmp_path / "run.sp").write_text("* no include\n")
     with pytest.raises(m.ModelError):
         m.run_env(tmp_path)
+
+
+def third_harmonic_dbc(x, cycles):
+    p = spectrum.power_spectrum(x)
+    tone = p[cycles - 4:cycles + 5].sum()
+    third = p[3 * cycles - 4:3 * cycles + 5].sum()
+    return 10 * math.log10(third / tone)
+
+
+@NEEDS_ICARUS
+def test_compressed_gain_gives_the_third_harmonic_of_the_charge_balance(tmp_path):
+    # output against virtual ground e = -(v + c v^3)/a0, so the small-signal gain is a0/(1 + 3 c v^2)
+    a0, c, beta, a1, vref = 1000.0, 2.0833, 0.7, 0.25, 0.5
+    n, cycles, amplitude = 8192, 32, 0.4
+    points = np.linspace(-0.5, 0.5, 15)
+    table = {"gain_points": points.size}
+    for i, v in enumerate(points):
+        table[f"gain_x{i}"] = float(v)
+        table[f"gain_a{i}"] = a0 / (1 + 3 * c * v ** 2)
+    p = {**IDEAL, **table, "beta1": beta}
+
+    # bits held at +1, the input steps a slow cosine through the integrator
+    ideal_x1 = amplitude * np.cos(2 * np.pi * cycles * np.arange(n + 1) / n)
+    drive = np.diff(ideal_x1) / a1
+    replay = tmp_path / "in.txt"
+    replay.write_text("".join(f"{vref + d:.12e} 1\n" for d in drive))
+    rows = m.run_model(m.compile_model(tmp_path), p,
+                       {"mode": "replay", "replay": replay, "x1_start": amplitude, "x2_start": 0},
+                       tmp_path / "held.txt")
+
+    def ground_integral(v):
+        return (v + c * v ** 3) / a0
+
+    expected = np.empty(n)
+    x = amplitude
+    for k, d in enumerate(drive):
+        rhs = x + (1 / beta - a1) * ground_integral(x) + a1 * d
+        y = rhs
+        for _ in range(6):
+            y -= (y + ground_integral(y) / beta - rhs) / (1 + (1 + 3 * c * y ** 2) / (a0 * beta))
+        expected[k] = x = y
+
+    predicted = third_harmonic_dbc(expected, cycles)
+    assert -75 < predicted < -65
+    assert third_harmonic_dbc(rows[:, 3], cycles) == pytest.approx(predicted, abs=0.5)
