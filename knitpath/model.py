@@ -404,8 +404,9 @@ def bench_model(env: Env) -> list[tuple[str, float]]:
     ]
 
 
-def read_replay(folder: Path) -> tuple[np.ndarray, np.ndarray, float, np.ndarray]:
-    """The swing run's checked cycles (u, bit) from cycle 32 and its held x1 samples."""
+def read_replay(folder: Path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """The swing run's checked cycles (u, bit) from cycle 32 and its held x1 over them, one row a
+    cycle: before the phi1 and before the phi2 falling edge."""
     try:
         loop = np.loadtxt(folder / "loop.txt", comments="#", ndmin=2)
         held = np.loadtxt(folder / "x1_held.txt", comments="#", ndmin=2)
@@ -417,10 +418,45 @@ def read_replay(folder: Path) -> tuple[np.ndarray, np.ndarray, float, np.ndarray
     if np.count_nonzero(keep) != measure.N_SWING or not np.all(
             np.diff(cycles[keep]) == 1) or cycles[keep][0] != first:
         raise ModelError("loop.txt does not hold every cycle of the swing window")
-    start = held[(held[:, 0] == first) & (held[:, 1] == 1)]
-    if start.shape[0] != 1:
-        raise ModelError(f"x1_held.txt has no phase-1 sample of cycle {first}")
-    return loop[keep, 1], loop[keep, 5].astype(int), float(start[0, 3]), held[:, 3]
+
+    window = np.full((measure.N_SWING, 2), np.nan)
+    for cycle, phase, _, x1 in held:
+        k = int(cycle) - first
+        if 0 <= k < measure.N_SWING and phase in (1, 2):
+            if not np.isnan(window[k, int(phase) - 1]):
+                raise ModelError(f"x1_held.txt holds cycle {int(cycle)} phase {int(phase)} twice")
+            window[k, int(phase) - 1] = x1
+    if np.isnan(window).any():
+        raise ModelError("x1_held.txt does not hold both phases of every cycle of the swing window")
+    return loop[keep, 1], loop[keep, 5].astype(int), window
+
+
+def replay(exe: Path, p: dict[str, float], u: np.ndarray, bits: np.ndarray, x1_start: float,
+           work: Path) -> np.ndarray:
+    """The model's held x1 (phi1, phi2; one row a cycle) on the given input and bits."""
+    replay_in = work / "replay_in.txt"
+    replay_in.write_text("".join(f"{a:.9e} {b:d}\n" for a, b in zip(u, bits)))
+    rows = run_model(exe, {**p, "seed": 1},
+                     {"mode": "replay", "replay": replay_in, "x1_start": f"{x1_start:.9e}",
+                      "x2_start": 0}, work / "replay_held.txt")
+    if rows.shape[0] != len(u):
+        raise ModelError(f"the replay gave {rows.shape[0]} cycles of {len(u)}")
+    return rows[:, 2:4]
+
+
+def agreement(model_held: np.ndarray, held: np.ndarray) -> list[tuple[str, float]]:
+    """Model against transistors over the replayed window: the peaks, and the largest per-cycle
+    difference of the held x1 and its drift a cycle (least squares), both phases."""
+    tr_peak = float(np.max(np.abs(held)))
+    model_peak = float(np.max(np.abs(model_held)))
+    diff = model_held - held
+    drift = np.polyfit(np.arange(diff.size) / 2, diff.ravel(), 1)[0]
+    return [
+        ("model_peak_v", model_peak),
+        ("swing_err_pct", 100 * abs(model_peak - tr_peak) / tr_peak),
+        ("swing_cycle_err_pct", 100 * float(np.max(np.abs(diff))) / tr_peak),
+        ("swing_cycle_drift_uv", drift * 1e6),
+    ]
 
 
 def run_env(folder: Path) -> Env:
@@ -456,23 +492,16 @@ def swing_post(folder: Path) -> list[tuple[str, float]]:
     write_parameters(env.work / "parameters.txt", p)
     exe = compile_model(env.work)
 
-    u, bits, x1_start, _ = read_replay(folder)
-    replay_in = env.work / "replay_in.txt"
-    replay_in.write_text("".join(f"{a:.9e} {b:d}\n" for a, b in zip(u, bits)))
-    rows = run_model(exe, {**p, "seed": 1},
-                     {"mode": "replay", "replay": replay_in, "x1_start": f"{x1_start:.9e}",
-                      "x2_start": 0}, env.work / "replay_held.txt")
-    model_peak = float(np.max(np.abs(rows[:, 2:4])))
+    u, bits, held = read_replay(folder)
+    if abs(float(np.max(np.abs(held))) - tr_peak) > 1e-6:
+        raise ModelError(f"x1_held.txt peaks at {np.max(np.abs(held)):.6g} V, the post at {tr_peak:.6g} V")
+    out = agreement(replay(exe, p, u, bits, float(held[0, 0]), env.work), held)
 
     closed = run_model(exe, {**p, "seed": 1},
                        sine_run(SWING_CYCLES, SWING_LEVEL_V, SWING_FREQ / FS, 0, 1),
                        env.work / "closed_held.txt")
     window = closed[measure.DISCARD:measure.DISCARD + measure.N_SWING, 2:4]
-    return [
-        ("model_peak_v", model_peak),
-        ("swing_err_pct", 100 * abs(model_peak - tr_peak) / tr_peak),
-        ("closed_loop_model_peak_v", float(np.max(np.abs(window)))),
-    ]
+    return out + [("closed_loop_model_peak_v", float(np.max(np.abs(window))))]
 
 
 def main(argv=None) -> int:

@@ -1,11 +1,12 @@
 import math
 import shutil
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from knitpath import ideal, spectrum
+from knitpath import ideal, measure, spectrum
 from knitpath import model as m
 
 NEEDS_ICARUS = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
@@ -198,3 +199,60 @@ def test_compressed_gain_gives_the_third_harmonic_of_the_charge_balance(tmp_path
     predicted = third_harmonic_dbc(expected, cycles)
     assert -75 < predicted < -65
     assert third_harmonic_dbc(rows[:, 3], cycles) == pytest.approx(predicted, abs=0.5)
+
+
+def cycle_band_pct():
+    config = tomllib.loads((m.ROOT / "signoff" / "knitpath.toml").read_text())
+    (row,) = [r for r in config["spec"] if r["name"] == "swing_cycle_err"]
+    assert row["figure"] == "swing.swing_cycle_err_pct"
+    return row["max"]
+
+
+@NEEDS_ICARUS
+def test_replay_of_a_model_record_holds_its_band_and_catches_gain_and_slew(tmp_path):
+    points = np.linspace(-0.5, 0.5, 5)
+    table = {"gain_points": points.size}
+    for i, v in enumerate(points):
+        table[f"gain_x{i}"] = float(v)
+        table[f"gain_a{i}"] = 2500.0 / (1 + 24 * v ** 2)
+    p = {**IDEAL, **table, "c1": 8.14, "c2": 8.14, "beta1": 0.67, "beta2": 0.44, "gain2": 3500.0,
+         "kick": 0.18, "tau1": 1.64e-9, "slew1": 85e6, "x1_limit": 0.5}
+    exe = m.compile_model(tmp_path)
+    freq = m.SWING_FREQ / m.FS
+    rows = m.run_model(exe, p, m.sine_run(m.SWING_CYCLES, m.SWING_LEVEL_V, freq, 0, 1),
+                       tmp_path / "record.txt")
+    window = slice(measure.DISCARD, measure.DISCARD + measure.N_SWING)
+    u = m.SWING_LEVEL_V * np.sin(2 * np.pi * freq * np.arange(m.SWING_CYCLES))[window]
+    bits = rows[window, 1].astype(int)
+    held = rows[window, 2:4]
+
+    def figures(params):
+        out = m.agreement(m.replay(exe, params, u, bits, float(held[0, 0]), tmp_path), held)
+        return dict(out)
+
+    band = cycle_band_pct()
+    same = figures(p)
+    assert same["swing_cycle_err_pct"] < 0.01 * band
+    low_gain = figures({**p, **{f"gain_a{i}": 100.0 for i in range(points.size)}})
+    assert low_gain["swing_cycle_err_pct"] > band
+    slow = figures({**p, "slew1": 5e6})
+    assert slow["swing_cycle_err_pct"] > band
+
+
+def test_replay_reader_needs_both_phases_of_every_cycle(tmp_path):
+    first, n = measure.DISCARD, measure.N_SWING
+    cycles = np.arange(first + n)
+    u = 0.1 * np.sin(cycles / 10)
+    with open(tmp_path / "loop.txt", "w") as f:
+        f.write("# cycle u_v x1_v x2_v w_v bit x2_err_v wrong\n")
+        for k in cycles:
+            f.write(f"{k} {u[k]:.6e} 0 0 0 {1 if k % 2 else -1:+d} 0 0\n")
+    lines = [f"{k} {ph} {k * 5e-8 + ph * 2.5e-8:.6e} {0.001 * k + ph * 1e-4:.9e}\n"
+             for k in range(first, first + n) for ph in (1, 2)]
+    (tmp_path / "x1_held.txt").write_text("# cycle phase time_s x1_v\n" + "".join(lines))
+    got_u, bits, held = m.read_replay(tmp_path)
+    assert got_u == pytest.approx(u[first:]) and list(bits[:2]) == [-1, 1]
+    assert held.shape == (n, 2) and held[0, 1] == pytest.approx(0.001 * first + 2e-4)
+    (tmp_path / "x1_held.txt").write_text("# cycle phase time_s x1_v\n" + "".join(lines[:-1]))
+    with pytest.raises(m.ModelError):
+        m.read_replay(tmp_path)
