@@ -494,7 +494,8 @@ def swing_post(folder: Path) -> list[tuple[str, float]]:
 
     u, bits, held = read_replay(folder)
     if abs(float(np.max(np.abs(held))) - tr_peak) > 1e-6:
-        raise ModelError(f"x1_held.txt peaks at {np.max(np.abs(held)):.6g} V, the post at {tr_peak:.6g} V")
+        raise ModelError(f"x1_held.txt peaks at {np.max(np.abs(held)):.6g} V, the post at "
+                         f"{tr_peak:.6g} V")
     out = agreement(replay(exe, p, u, bits, float(held[0, 0]), env.work), held)
 
     closed = run_model(exe, {**p, "seed": 1},

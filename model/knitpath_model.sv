@@ -83,8 +83,8 @@ module knitpath_model;
         for (int i = 1; i < gain_n; i++)
             if (x <= gain_x[i]) begin
                 s = (x - gain_x[i-1]) / (gain_x[i] - gain_x[i-1]);
-                return gain_sum[i-1] + segment_integral(gain_x[i-1], x, gain_a[i-1],
-                                                        gain_a[i-1] + s * (gain_a[i] - gain_a[i-1]));
+                return gain_sum[i-1] + segment_integral(
+                    gain_x[i-1], x, gain_a[i-1], gain_a[i-1] + s * (gain_a[i] - gain_a[i-1]));
             end
         return gain_sum[gain_n-1] + (x - gain_x[gain_n-1]) / gain_a[gain_n-1];
     endfunction

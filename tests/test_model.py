@@ -165,7 +165,7 @@ def third_harmonic_dbc(x, cycles):
 
 @NEEDS_ICARUS
 def test_compressed_gain_gives_the_third_harmonic_of_the_charge_balance(tmp_path):
-    # output against virtual ground e = -(v + c v^3)/a0, so the small-signal gain is a0/(1 + 3 c v^2)
+    # virtual ground e = -(v + c v^3)/a0 at output v, so the small-signal gain is a0/(1 + 3 c v^2)
     a0, c, beta, a1, vref = 1000.0, 2.0833, 0.7, 0.25, 0.5
     n, cycles, amplitude = 8192, 32, 0.4
     points = np.linspace(-0.5, 0.5, 15)
