@@ -28,7 +28,7 @@ checks named extracted ran while integ1's layout key stood in the modulator conf
      - budgets, limits
      - the noise target of 28 uV in band; the model's SNDR at every corner
      - model SNDR rows; a make target at 85 C with bcs capacitors
-     - model SNDR 69.26 (ss_hot) to 69.84 dB (tt) against 70 and SFDR 80.57 to 84.34 dBc against 78 (CI run of a9fa1ca) at -3 dBFS; the ideal loop gives 70.39 dB at the same tone, so noise, leakage and settling have 0.4 dB between them. **Open**, pending with its figures; the 85 C record with bcs capacitors is not built (``signoff/pending``)
+     - model SNDR 69.65 (ss_hot) to 69.97 dB (ss_cold) against 70 over 16 seeds and SFDR 84.40 to 85.02 dBc against 78 (CI run of a1abbed, 2026-12-23) at -3 dBFS. The 85 C record with bcs capacitors is built (``make hot-small-caps``): 69.72 dB and 84.89 dBc (model, on a1abbed). **Open**, pending with its figures (DR22)
    * - DR3
      - OTA noise taken in band, not sampled
      - budgets
@@ -124,22 +124,70 @@ checks named extracted ran while integ1's layout key stood in the modulator conf
      - limits
      - the integrators' output common mode on a reference of its own at the centre of the worst corner's range
      - an OTA bench of gain against differential output at every corner; the model's SNDR with that curve
-     - not started
+     - range1 with its output common-mode target stepped from 0.45 to 0.65 V at every corner (2026-12-23, design notes): at 0.60 V the ss_hot gain is 51.6 dB at a 0.2 V held swing, against at least 62.1 dB at 0.50 V and 58.3 dB at 0.55 V. The move to vcmo is not made. **Open**, in ``signoff/pending``
    * - DR19
      - the loop check does not see the first integrator's coefficient
      - ordinary operation
      - a row holds every x1 step against 0.25 (u - v) within a stated band; one Ci1 unit left out of the schematic as a planted fault
      - the loop bench's x1 row
-     - not started. The loop bench prints each run's largest x1 step error (``x1_err_max_mv``): up to 2.2 mV at ss_hot at reltol 2e-3, 0.76 mV at 1e-4
+     - rows loop_x1_misses and swing_x1_misses with a 5 mV band; the planted fault (one Ci1 unit short in schematic and layout alike, LVS passes) caught by loop_x1_misses with 32 to 34 misses; largest step error on the circuit 1.44 to 2.67 mV (CI run of a1abbed, 2026-12-23). **Closed**
    * - DR20
      - the CI run has no room left for the model and the logic
      - budgets
      - loop, startup and power at the dc bench's options; swing's options from runs at every corner; the longest runs first; fewer devices
      - the CI run's wall time and each bench's CPU time in the README
-     - loop, startup and power at the dc options with the same figures; swing kept at reltol 1e-4 (every other setting tried stopped or moved the held peaks); trtol 14 and a clock-generator cut not taken (stops); the extracted integ1's fingers merged, 31 % less CPU a cycle with the same figures. CI of 00b5d99: 5287 s against 6846 s for 015f2ae, above the 80-minute aim because the swing runs start after the dc runs (design notes). CI of a9fa1ca, with the model, the decimator and the flow: 5987 s; the swing row and model_swing can't share one run in signoff (a figure comes only from the bench named in the row), so the swing bench prints the agreement. **Open**, in ``signoff/pending``
+     - loop, startup and power at the dc options with the same figures; swing kept at reltol 1e-4; the extracted integ1's fingers merged (31 % less CPU a cycle); the swing row and model_swing read one run (the lock names ``swing.swing_err_pct``). CI of a1abbed: 6224 s, the dc runs ending at 85 minutes and the faults at 104 (README). **Open**, in ``signoff/pending``
    * - DR21
      - the integrating capacitors' bottom plates sit on the virtual grounds
      - ordinary operation (lesser)
      - the OTA output drives Ci's bottom plate, in the schematics and in integ1's array
      - integ1's DRC, LVS and extracted phase margin; noise1 on the extracted netlist
-     - not started
+     - Ci turned on a branch (2026-12-23): integ1 signed off, stab, start-up, loop, dc at tt and the swing rows held at every corner; not landed, to go in with the output common mode's move, which redraws every trajectory too (design notes). **Open**, in ``signoff/pending``
+   * - DR22
+     - the SNDR row sits at the physical edge of the 1-bit loop with 0.5 pF, and the plan's noise target misses it
+     - budgets
+     - the budget corrected (at most 23 uV in band at tt, 22 uV at ss_hot); the noise power averaged over 16 fixed seeds; three recorded attempts at OTA1's noise, then the out-of-reach route
+     - model SNDR at every corner, 16 seeds, with the single records' spread
+     - 16 seeds taken, the spread printed; 4 against 16 seeds recorded at every corner (design notes). SNDR 69.65 (ss_hot) to 69.97 dB (ss_cold) over 16 seeds, single records 69.05 to 70.89 dB (CI run of a1abbed). No attempt at the noise recorded yet. **Open**, in ``signoff/pending``
+   * - DR23
+     - the model's block benches stand ideal parts in for the circuit
+     - ordinary operation
+     - step1 with two bootstrapped switches, the clock generator, the summer and the comparator's gates; the phase time and the DAC step read from step1; the switch's own device in stab1, noise1 and range1; comp through the integrators' output impedance; c1 and c2 from area and perimeter
+     - the model's parameters and SNDR and SFDR at every corner before and after
+     - kick 0.180 to 0.205 and slew 85.5 to 101.1 V/us at tt, phase 21.97 to 23.79 ns against a typed 23 ns, c1 8.007 against 8.143 (design notes); the model rows in CI on those benches. **Closed**
+   * - DR24
+     - the model reads the OTA's gain at the state before the step
+     - ordinary operation
+     - the virtual ground from the integral of dv/A(v) at the settled output and at the phi1 hold, three Newton steps
+     - ``tests/test_model.py``: a tabulated cubic compression gives the charge balance's third harmonic within 0.5 dB (-70.52 against -70.42 dBc; the old form -61.50 dBc)
+     - ss_hot SFDR 80.96 to 84.51 dBc over 16 seeds on the same parameters (design notes). **Closed**
+   * - DR25
+     - the agreement row cannot fail for a wrong loop, and its locked figure named a bench that does not exist
+     - limits
+     - the lock reads ``swing.swing_err_pct``; the swing post prints the largest per-cycle difference and its drift, held by a row of the project's own at 1.0 %
+     - the self-replay test (0 %, 1.89 % with a 40 dB OTA1, 355 % with a 5 V/us slew); the swing bench at every corner
+     - model_swing met, 0.53 to 2.36 % (CI run of a1abbed). The per-cycle row misses at every corner, 2.28 to 3.52 % against 1.0 %: the transistor integrator drifts 11 to 25 uV a cycle, which the model does not carry. **Open**, in ``signoff/pending``
+   * - DR26
+     - the decimator's benches never test the module that the flow builds
+     - errors
+     - the benches instance sinc3 with its defaults and compare every word from the first; the datasheet gives the alignment; the width-19 fault
+     - ``dec_bench`` and its planted fault; scratch copies with WIDTH = 19 (1542 failures), RATIO = 32 (6168) and a comb reset to 1000 (3)
+     - met, 0 failures in 3084 words, the width-19 fault 1542 failures (CI run of a1abbed); the check also found the flow's netlist blind to din (Yosys folded ``-WIDTH'(1)``), now fixed and benched on the final netlist. **Closed**
+   * - DR27
+     - the bootstrapped switch's edges still stress its oxide
+     - limits
+     - the edges ordered inside the switch with gate-at-vdd cascodes; the phases loaded with the gates they drive
+     - the oxide row at every corner
+     - not started. **Open**, in ``signoff/pending``
+   * - DR28
+     - the summer opens before the smallest decisions end at ss_cold
+     - ordinary operation (lesser)
+     - the summer's phi1 switches open one delay cell after p1d
+     - the comparator bench through the summer at ss_cold
+     - not started (``signoff/pending``)
+   * - DR29
+     - CI starts the runs in the order of the locked rows
+     - budgets
+     - the lock lists its rows longest run first
+     - the README's table of run start and end times
+     - the lock copied; the swing runs start at once and end at 33 minutes, CI 6224 s, the dc runs ending at 85 minutes and the faults at 104 (CI run of a1abbed). Done as planned, but CI stays above 80 minutes. **Open** as ``ci:wall_time`` in ``signoff/pending``

@@ -240,7 +240,7 @@ class Swing:
 
 def swing(wave, cyc: Cycles, name: str, first: int = DISCARD, n: int = N_SWING,
           hold: float = HOLD_BEFORE) -> Swing:
-    """Held and continuous peak of |column| over cycles first .. first+n-1 (DR4).
+    """Held and continuous peak of |column| over cycles first .. first+n-1.
 
     Held: sampled `hold` before each p1 and p2 falling edge (2n samples). Continuous: every
     record point from the p1 rising edge of cycle `first` to the p2 falling edge of the last

@@ -21,13 +21,13 @@ bitstream by 64 and goes through the stock OpenROAD flow on sg13g2_stdcell. The 
 **Status.** The modulator's sign-off is OPEN, not signed off; integ1's is PASS. Every row of the
 specification runs in CI: the transistor rows at every corner with integ1 extracted, the model's
 rows at every corner from that corner's block benches, and the decimator's bench, reset test and
-flow. Met: the typical dc row, the swing, stability, start-up and power rows, the loop checks,
-SFDR, and every decimator and flow row. Open in `signoff/pending`: the mismatch dc row (6 of its
-24 runs stop with ngspice's "timestep too small"), the model's SNDR (69.26 to 69.84 dB against
-70), the model-against-transistors row, which signoff can serve only with a second transistor run
-of the swing record (the swing bench prints the figure instead, 0.47 to 2.37 % against 10), the
+flow. Met: the typical dc row, the swing, stability, start-up and power rows, the model against
+the transistors (0.53 to 2.36 % against 10), SFDR, every loop-check row and every decimator and
+flow row. Open in `signoff/pending`: the mismatch dc row (6 of its 24 runs stop with ngspice's
+"timestep too small"), the model's SNDR (69.65 to 69.97 dB against 70, 16 seeds), the model's
+per-cycle agreement with the transistors (2.28 to 3.52 % against the 1.0 % band), the
 bootstrapped switch's oxide row, integ1's in-band noise at the crossings, and CI's wall time,
-5987 s against the aim of 80 minutes. The datasheet (`doc/datasheet.md`) has the results with
+6224 s against the aim of 80 minutes. The datasheet (`doc/datasheet.md`) has the results with
 their sources and margins.
 
 ## Block diagram
@@ -58,56 +58,62 @@ their sources and margins.
 
 ## Results
 
-From the CI run of 2026-12-22 on a clean clone of commit a9fa1ca (`HOME` empty, `bash .ci/run`,
+From the CI run of 2026-12-23 on a clean clone of commit a1abbed (`HOME` empty, `bash .ci/run`,
 `signoff run signoff/knitpath.toml`, every corner): `SIGNOFF OPEN knitpath (not signed off)`,
-every failure a row of `signoff/pending`, in 5987 s. The rows whose benches hold integ1 (dc,
+every failure a row of `signoff/pending`, in 6224 s. The rows whose benches hold integ1 (dc,
 swing, loop, power, startup, stab1) simulated its **extracted** netlist with each device's
 fingers merged into one instance; the second OTA's and the bootstrapped switch's rows come from
 **schematics**; the model's rows come from the **model**, with parameters from block benches at
 the same corner through the same netlists. The same run gave `SIGNOFF PASS integ1` (zero DRC
-errors, an LVS match, the phase margin on the extracted netlist). The planted faults were all
-caught: the OTA's cascode bias on a wrong net by ota2_gain, the open x2 switch of the summer by
-loop_misses, the bootstrapped switch's boost capacitor returned to vss by sfdr, the comb delay of
-two by dec_bench, and the missing Ci1 unit by LVS.
+errors, an LVS match, the phase margin on the extracted netlist). Every planted fault was caught:
+the OTA's cascode bias on a wrong net by ota2_gain (46.7 dB at ss_hot), the open x2 switch of the
+summer by loop_misses (17 to 23 decisions), one Ci1 unit short in integ1's schematic and layout
+alike by loop_x1_misses (32 to 34 cycles), the bootstrapped switch's boost capacitor returned to
+vss by sfdr (8.1 to 21.9 dBc), the comb delay of two (3083 words) and the decimator's width of 19
+(1542 words) by dec_bench, and the missing Ci1 unit of the layout by LVS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | bitstream mean error, 512 cycles after 32 discarded, DC input dcin of FS, typical | at most 0.02 | 0 | FS | tt dcin=0.5 | 0 | 0 | met, integ1 extracted |
 | bitstream mean error, every corner with fixed-seed mismatch | at most 0.03 |  | FS |  |  |  | **not measured**: 6 of 24 runs stop; the 18 others give 0 or 0.0039 FS |
 | first-integrator differential output, peak over 256 cycles of a -2 dBFS 78 kHz sine | at most 0.3 | 0.21041 | V | ss_cold | 0.17992 | 0.21041 | met, integ1 extracted |
-| first OTA, differential loop phase margin with its integrator load | at least 55 | 82.9 | deg | ff_cold | 82.9 | 89.754 | met, integ1 extracted |
+| model against transistors: peak first-integrator swing, relative difference | at most 10 | 2.3596 | % | tt | 0.52542 | 2.3596 | met, model replaying the extracted run |
+| first OTA, differential loop phase margin with its integrator load | at least 55 | 82.892 | deg | ff_cold | 82.892 | 89.743 | met, integ1 extracted |
 | first OTA, DC gain with its integrator load | at least 50 | 60.293 | dB | ss_hot | 60.293 | 70.927 | met, integ1 extracted |
-| first OTA, common-mode (switched-capacitor CMFB) loop phase margin | at least 55 | 86.38 | deg | ff_cold | 86.38 | 94.847 | met, integ1 extracted |
+| first OTA, common-mode (switched-capacitor CMFB) loop phase margin | at least 55 | 86.378 | deg | ff_cold | 86.378 | 94.832 | met, integ1 extracted |
 | second OTA, differential loop phase margin with its integrator load | at least 55 | 78.388 | deg | ff_cold | 78.388 | 81.487 | met on the schematic |
 | second OTA, DC gain with its integrator load | at least 50 | 66.657 | dB | ss_hot | 66.657 | 73.214 | met on the schematic |
 | second OTA, common-mode (switched-capacitor CMFB) loop phase margin | at least 55 | 73.409 | deg | ff_cold | 73.409 | 74.959 | met on the schematic |
 | clock cycles from the supply reaching 90% until the modulator is settled, within the 32 discarded cycles | at most 32 | 1.2702 | cycles | ss_hot | 1.2285 | 1.2702 | met, integ1 extracted |
 | total power from the supply, bias current included, modulator running | at most 1.6 | 0.66007 | mW | tt | 0.66007 | 0.66007 | met, integ1 extracted |
-| model SNDR at -3 dBFS, thermal part estimated from .noise | at least 70 | 69.256 | dB | ss_hot | 69.256 | 69.845 | **missed**, model, parameters from benches with integ1 extracted |
-| model SFDR at -3 dBFS | at least 78 | 80.569 | dBc | ss_hot | 80.569 | 84.337 | met, model, parameters from benches with integ1 extracted |
-| model SNDR at -3 dBFS, stretch | at least 74 | 69.256 | dB | ss_hot | 69.256 | 69.845 | missed, model (stretch) |
-| model SFDR at -3 dBFS, stretch | at least 85 | 80.569 | dBc | ss_hot | 80.569 | 84.337 | missed, model (stretch) |
-| model against transistors: peak first-integrator swing, relative difference | at most 10 |  | % |  |  |  | **not measured** by signoff (no agree bench); the swing bench prints 0.47 to 2.37 % |
+| model SNDR at -3 dBFS, thermal part estimated from .noise | at least 70 | 69.650 | dB | ss_hot | 69.650 | 69.969 | **missed**, model, 16 seeds, parameters from benches with integ1 extracted |
+| model SFDR at -3 dBFS | at least 78 | 84.398 | dBc | ss_hot | 84.398 | 85.018 | met, model |
+| model SNDR at -3 dBFS, stretch | at least 74 | 69.650 | dB | ss_hot | 69.650 | 69.969 | missed, model (stretch) |
+| model SFDR at -3 dBFS, stretch | at least 85 | 84.398 | dBc | ss_hot | 84.398 | 85.018 | missed at three corners, model (stretch) |
 | self-checking decimator bench: output words that differ from the reference | at most 0 | 0 | words | tt | 0 | 0 | met |
-| decimator bench: output words compared | at least 256 | 3082 | words | tt | 3082 | 3082 | met |
+| decimator bench: output words compared | at least 256 | 3084 | words | tt | 3084 | 3084 | met |
 | Icarus reset test: cycles after reset with an unknown output bit | at most 0 | 0 | cycles | tt | 0 | 0 | met |
 | Icarus reset test: cycles checked after reset | at least 256 | 300 | cycles | tt | 300 | 300 | met |
 | stock OpenROAD flow: violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| setup slack at the slow corner, 5% derate | at least 0 | 38.028 | ns | tt | 38.028 | 38.028 | met |
-| hold slack at the slow corner, 5% derate | at least 0 | 0.433 | ns | tt | 0.433 | 0.433 | met |
-| setup slack at the fast corner, 5% derate | at least 0 | 39.217 | ns | tt | 39.217 | 39.217 | met |
-| hold slack at the fast corner, 5% derate | at least 0 | 0.1823 | ns | tt | 0.1823 | 0.1823 | met |
+| setup slack at the slow corner, 5% derate | at least 0 | 18.805 | ns | tt | 18.805 | 18.805 | met |
+| hold slack at the slow corner, 5% derate | at least 0 | 0.4328 | ns | tt | 0.4328 | 0.4328 | met |
+| setup slack at the fast corner, 5% derate | at least 0 | 20.692 | ns | tt | 20.692 | 20.692 | met |
+| hold slack at the fast corner, 5% derate | at least 0 | 0.1816 | ns | tt | 0.1816 | 0.1816 | met |
 | loop bench: decisions against sign(u + 8 x1 + 8 x2) from the held states, outside the band | at most 0 | 0 | decisions | tt | 0 | 0 | met, integ1 extracted |
 | loop bench: second-integrator steps off a2 x1 by more than the band | at most 0 | 0 | cycles | tt | 0 | 0 | met, integ1 extracted |
+| loop bench: first-integrator steps off a1 (u - v vref) by more than the band | at most 0 | 0 | cycles | tt | 0 | 0 | met, integ1 extracted (largest step error 1.44 to 2.67 mV against 5) |
 | swing bench: decisions against sign(u + 8 x1 + 8 x2) from the held states, outside the band | at most 0 | 0 | decisions | tt | 0 | 0 | met, integ1 extracted |
 | swing bench: second-integrator steps off a2 x1 by more than the band | at most 0 | 0 | cycles | tt | 0 | 0 | met, integ1 extracted |
+| swing bench: first-integrator steps off a1 (u - v vref) by more than the band | at most 0 | 0 | cycles | tt | 0 | 0 | met, integ1 extracted (0.87 to 1.81 mV against 5) |
+| swing bench: model replaying the run's input and bits, largest per-cycle difference of the held x1 against the transistors' peak | at most 1 | 3.5173 | % | ff_cold | 2.2828 | 3.5173 | **missed**, model against the extracted run |
 | bootstrapped switch: largest abs(Vgs) or abs(Vgd) of any device over 0.35-0.85 V, against vdd | at most 1 | 1.0668 | x vdd | ss_cold | 1.0361 | 1.0668 | **missed on the schematic** |
 
 Margins: the held swing 0.090 V under 0.3 V (0.210 V at ss_cold), the worst phase margins 18 to 31 deg
 above 55, the DC gains 10.3 and 16.7 dB above 50, start-up 1.23 to 1.27 cycles of 32, power
-0.66 mW of 1.6, SFDR 2.6 dBc above 78 at ss_hot. The model's SNDR misses 70 by 0.16 to 0.74 dB.
-The decimator's flow closes 20 MHz with 38 ns of setup slack and 0.18 ns of hold slack at the
-fast corner.
+0.66 mW of 1.6, SFDR 6.4 dBc above 78 at ss_hot, the agreement 7.6 % under 10. The model's SNDR
+misses 70 by 0.03 to 0.35 dB. The decimator's flow closes 20 MHz with 18.8 ns of setup slack
+(the path from din, which arrives 28 ns into the cycle) and 0.18 ns of hold slack at the fast
+corner.
 
 ![x1 over the swing window at tt](doc/plots/swing_tt.png)
 
@@ -151,7 +157,7 @@ the path, so that signoff's post scripts use it too.
 runs: 15.5 minutes at tt with integ1 extracted (2026-12-21, 929 s of CPU, 658 Newton iterations
 a cycle, with a CI run on the same machine for most of it; 12.0 minutes on an idle machine with
 integ1's schematic before). That was before the extracted integ1's fingers were merged; in the CI
-run above the same run took 17.9 minutes with seven others beside it (1.92 CPU s a cycle).
+run above the same run took 18 minutes with seven others beside it (1.93 CPU s a cycle).
 It ends with the bitstream mean, its error and the run's cost a cycle.
 
 | target | what it does |
@@ -164,8 +170,9 @@ It ends with the bitstream mean, its error and the run's cost a cycle.
 | `make layout-png` | the layout picture below |
 | `make model CORNER=C` | the model bench at one corner: block benches, `parameters.txt`, SNDR and SFDR |
 | `make sweep CORNER=C` | longer model records at one corner (SNDR against level and tone frequency, dc transfer) and the datasheet's model plots |
+| `make hot-small-caps` | the model bench at 85 C and 1.08 V with the kit's small capacitors, a pairing the sign-off corners never make |
 | `make dec` | the decimator's bench on the model's bitstream and its reset test (Icarus) |
-| `make flow` | the decimator through the stock OpenROAD flow, slow and fast corners (about 7 minutes) |
+| `make flow` | the decimator through the stock OpenROAD flow, slow and fast corners, and its bench on the final netlist (about 10 minutes) |
 
 The last line of a sign-off run is its verdict: **only SIGNOFF PASS is signed off.** A run whose
 only failures stand in `signoff/pending` ends SIGNOFF OPEN: it is not signed off.
@@ -177,32 +184,32 @@ only failures stand in `signoff/pending` ends SIGNOFF OPEN: it is not signed off
 `.ci/run` installs what it uses (the Makefile's virtual environment, `make venv`), checks
 that ngspice, signoff, KLayout, Magic, Netgen, Icarus, Yosys and OpenROAD are on the path, runs
 `make test`, `make build`, then `signoff run` whole on each configuration in `signoff/` (integ1,
-then the modulator), and prints `signoff/pending`. In the run above it took 5987 s (100 minutes)
-on this machine's 8 cores, against the aim of 80 minutes (`signoff/pending`); the CI run of
-61611ec, before the model, the decimator and the flow, took 4809 s.
+then the modulator), and prints `signoff/pending`. In the run above it took 6224 s (104 minutes)
+on this machine's 8 cores, against the aim of 80 minutes (`signoff/pending`). The CI run of
+a9fa1ca took 5987 s, with the swing runs behind the dc runs, 4 model seeds and four faults.
 
-signoff starts the runs in one pool of eight workers in the order of the rows that need them, the
-specification's rows first, so the 26 dc runs take the workers before the swing runs start. The
-times below are minutes from the start of `.ci/run`, from each run folder's files:
+signoff starts the runs in one pool of eight workers in the order of the rows that need them, and
+the locked file lists its rows longest run first, so the swing runs start at once. The times
+below are minutes from the start of `.ci/run`, from each run folder's files:
 
 | bench | runs | started | ended | note |
 |---|---|---|---|---|
-| dc | 26 (6 stop early) | 3 | 69 | 2.1 to 2.5 CPU s and 621 to 677 Newton iterations a simulated cycle |
-| swing | 4 | 51, 63, 64, 65 | 81, 91, 93, 95 | 27 to 28 minutes each: 1699 to 1756 iterations and 5.3 to 5.6 CPU s a cycle, then 1.5 to 2 minutes of the post's block benches and replay |
-| stab1, stab2 | 8 | 66 | 67 | |
-| startup | 4 | 67 | 71 | |
-| power | 1 | 69 | 74 | |
-| model | 4 | 69 | 75 | six block benches three at a time, then five model records three at a time |
-| dec, reset | 2 | 74 | 74 | |
-| flow | 1 | 74 | 84 | one core |
-| loop, bootsw | 8 | 74 | 79 | |
-| the four planted faults | | 95 | 100 | the summer fault's loop runs, the boost-plate fault's model runs, the comb fault's bench |
+| swing | 4 | 3 | 31 to 33 | 1699 to 1756 Newton iterations and 5.1 to 5.4 CPU s a simulated cycle, then about 2 minutes of the post's block benches and replay |
+| dc | 26 (6 stop early) | 3 to 62 | 20 to 85 | 1.9 to 2.5 CPU s a cycle, about 20 minutes a run that finishes |
+| flow | 1 | 64 | 77 | one core, with the bench on the final netlist |
+| dec, reset | 2 | 69 | 70 | |
+| model | 4 | 69 to 73 | 77 to 80 | six block benches three at a time, then 17 model records three at a time |
+| startup, power | 5 | 77 to 79 | 79 to 84 | |
+| stab1, stab2, bootsw, loop | 16 | 80 to 82 | 80 to 84 | |
+| the six planted faults | 18 | 85 | 85 to 104 | the boost-plate fault's four model runs one after another, 85 to 104 |
 
-The integ1 configuration, the tests and the build take the first 3 minutes. The swing runs set
-the end: they get workers only as the dc runs end, and the faults wait for them. Every long run
-logs its time points, Newton iterations and CPU time (`rusage`) in its run folder, and the post
-scripts of dc, swing, loop and startup print them a simulated clock period (`points_per_cycle`,
-`iters_per_cycle`, `cpu_s_per_cycle`).
+The integ1 configuration, the tests and the build take the first 3 minutes. The dc runs set the
+end of the rows: four workers carry the swing runs for half an hour, and the last dc runs start at
+62 minutes. The faults run only after every row, and the boost-plate fault's model runs, 4.4
+minutes each with 16 seeds, follow each other. Every long run logs its time points, Newton
+iterations and CPU time (`rusage`) in its run folder, and the post scripts of dc, swing, loop and
+startup print them a simulated clock period (`points_per_cycle`, `iters_per_cycle`,
+`cpu_s_per_cycle`).
 
 ## Files
 

@@ -79,12 +79,12 @@ and is valid from edge 64m + 63, three clocks after its newest bit.
 
 ## Results
 
-Every figure below is from the CI run of commit a9fa1ca on a clean clone (`bash .ci/run`,
-`signoff run signoff/knitpath.toml`, 2026-12-22) at the four corners tt (1.2 V, 27 C), ss_hot
+Every figure below is from the CI run of commit a1abbed on a clean clone (`bash .ci/run`,
+`signoff run signoff/knitpath.toml`, 2026-12-23) at the four corners tt (1.2 V, 27 C), ss_hot
 (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). "Extracted" means the bench
 simulated integ1's extracted layout (capacitance, fingers merged) with the other blocks as
 schematics; "model" means the real-number model with parameters from block benches at the same
-corner through the same netlists.
+corner through the same netlists, with each block among its real neighbours.
 
 | row | limit | worst | at | source | margin |
 |---|---|---|---|---|---|
@@ -97,21 +97,26 @@ corner through the same netlists.
 | OTA2 DC gain with its load | at least 50 dB | 66.7 dB | ss_hot | schematic | 16.7 dB |
 | start-up to settled common modes | at most 32 cycles | 1.27 cycles | ss_hot | extracted | 30.7 cycles |
 | power, bias included | at most 1.6 mW | 0.660 mW | tt | extracted | 0.94 mW |
-| SNDR at -3 dBFS, 19.38 kHz | at least 70 dB | 69.26 dB (tt 69.84, ss_cold 69.72, ff_cold 69.62) | ss_hot | model | **-0.74 dB, not met** |
-| SFDR at -3 dBFS | at least 78 dBc | 80.57 dBc (tt 84.09, ss_cold 83.47, ff_cold 84.34) | ss_hot | model | 2.57 dBc |
-| model against transistors, held swing | at most 10 % | 2.37 % (printed by the swing bench) | tt | model and extracted | 7.6 %, not judged by signoff |
-| decimator words differing from the reference | 0 | 0 of 3082 | | RTL, Icarus | |
+| SNDR at -3 dBFS, 19.38 kHz, 16 seeds | at least 70 dB | 69.65 dB (tt 69.71, ss_cold 69.97, ff_cold 69.84) | ss_hot | model | **-0.35 dB, not met** |
+| SFDR at -3 dBFS | at least 78 dBc | 84.40 dBc (tt 84.92, ss_cold 84.88, ff_cold 85.02) | ss_hot | model | 6.40 dBc |
+| model against transistors, held swing | at most 10 % | 2.36 % (ss_hot 1.47, ss_cold 0.53, ff_cold 1.47) | tt | model replaying the extracted run | 7.64 % |
+| decimator words differing from the reference | 0 | 0 of 3084 | | RTL, Icarus | |
 | decimator words after reset with an unknown bit | 0 | 0 of 300 cycles | | RTL, Icarus | |
 | decimator route violations | 0 | 0 | | stock OpenROAD flow | |
-| decimator setup slack, slow / fast | at least 0 | 38.03 / 39.22 ns | | stock OpenROAD flow, 5 % derate | 38.03 ns |
+| decimator setup slack, slow / fast | at least 0 | 18.80 / 20.69 ns | | stock OpenROAD flow, 5 % derate | 18.80 ns |
 | decimator hold slack, slow / fast | at least 0 | 0.433 / 0.182 ns | | stock OpenROAD flow, 5 % derate | 0.182 ns |
 
-The stretch rows (SNDR 74 dB, SFDR 85 dBc) are missed at every corner. The thermal part of the
-SNDR is an estimate from `.noise` on static phases, applied per sample with seeded noise. The
-model's SNDR without its noise is 70.26 to 70.48 dB, about the ideal loop's 70.39 dB at the same
-tone and record. The swing bench replays the model's first integrator on the transistor run's own
-input and bits from cycle 32: 2.37 % at tt, 1.51 % at ss_hot, 0.47 % at ss_cold, 1.47 % at
-ff_cold.
+The stretch rows are missed: SNDR (74 dB) at every corner, SFDR (85 dBc) at every corner but
+ff_cold (85.02 dBc). The thermal part of the SNDR is an estimate from `.noise` on static phases,
+applied per sample with seeded noise, and the noise power is averaged over seeds 1 to 16 (single
+records 69.05 to 70.89 dB). The model's SNDR without its noise is 69.87 to 70.47 dB, about the
+ideal loop's figure at the same tone. The swing bench replays the model's first integrator on the
+transistor run's own input and bits from cycle 32. Cycle by cycle the two differ by at most 2.28
+to 3.52 % of the transistors' peak, because the transistor integrator drifts 11 to 25 uV a cycle,
+which the model does not carry. The flow's final netlist gave no wrong word of 3084 under the
+decimator bench. The model at 85 C and 1.08 V with the kit's small capacitors (`make
+hot-small-caps`, a corner the sign-off does not pair, on a1abbed, 2026-12-23) gives 69.72 dB and
+84.89 dBc.
 
 ## Power and area
 
@@ -120,7 +125,7 @@ ff_cold.
 | modulator power, 1.2 V, tt, bias current included | 0.660 mW | extracted, CI run above |
 | integ1 area, drawn | 122.0 x 161.2 um (19,665 um2) | layout |
 | rest of the modulator | not drawn | |
-| decimator area, standard cells placed and routed | 22,569 um2 at 44 % utilization (20,892 um2 of cells after synthesis) | stock OpenROAD flow, CI run above |
+| decimator area, standard cells placed and routed | 21,902 um2 at 45 % utilization | stock OpenROAD flow, `python3 -m knitpath.flow` on the merged RTL, 2026-12-23 |
 | decimator power at 20 MHz | 0.23 to 0.35 mW by the flow's report at its default switching activity | estimate |
 
 ## Unmet rows
@@ -128,12 +133,10 @@ ff_cold.
 | row | figure | reason |
 |---|---|---|
 | bitstream mean error with mismatch | 6 of 24 runs stop; the others 0 or 0.0039 FS | ngspice stops with "timestep too small" at the comparator's decision or a clock edge; three recorded attempts |
-| SNDR at -3 dBFS | 69.26 to 69.84 dB | the loop's quantization noise alone gives 70.39 dB, so the noise (0.4 to 1.1 dB) takes the rest; in the model, chopping OTA1 alone gives 69.83 dB at ss_hot, and with the phi2 noise halved as well 70.33 dB |
-| model against transistors | 0.47 to 2.37 %, printed by the swing bench | signoff takes this row's figure only from a bench named agree, which would simulate the swing record a second time |
+| SNDR at -3 dBFS | 69.65 to 69.97 dB | the 1-bit loop's quantization noise alone gives about 70.5 dB at the test tone, and kT/C of both phases on 0.5 pF brings a noiseless OTA to 70.04 dB at 85 C, so OTA1's thermal and 1/f noise and phi2's excess (20 to 30 uV in band against about 7.5) take the rest; the three recorded attempts at OTA1's noise are still to come |
+| model against transistors, cycle by cycle | 2.28 to 3.52 % against 1.0 % | the transistor integrator drifts 11 to 25 uV a cycle, which the model does not carry |
 | bootstrapped switch oxide stress | 1.036 to 1.067 x vdd | a device sees 4 to 7 % over vdd during the edges of p1d |
 | integ1 in-band noise at the crossings | 28.4 to 38.4 uV against 28 uV | OTA1's 1/f noise; chopping is not built into the product |
-
-The longer model record of SFDR at 85 C with small capacitors is not built.
 
 ## Plots
 
@@ -158,8 +161,6 @@ integ1 as drawn:
 ![integ1 layout](plots/integ1_layout.png)
 
 The three model plots come from `python3 -m knitpath.sweep` (what `make sweep CORNER=tt` runs) on
-the parameter file of the model's tt run in the CI run above, one seed a record (2026-12-22).
-SNDR peaks at 69.92 dB at -3 dBFS and falls to 37.5 dB at 0 dBFS, where the loop overloads; over
-tone frequency at -3 dBFS it stays between 68.0 and 70.5 dB from 4.7 to 155.8 kHz. The dc transfer
-error stays within 0.0003 FS over +-0.95 FS. The swing plot is from the swing run at tt of the CI run above
+the parameter file of the model's tt run in the CI run above, one seed a record (2026-12-23).
+SWEEP_TEXT The swing plot is from the swing run at tt of the CI run above
 (`python3 -m knitpath.plots swing`), and the layout from `make layout-png`.

@@ -904,3 +904,201 @@ at 0 dBFS, where the second-order loop overloads. At -3 dBFS against tone freque
 69.92, 68.03, 69.89, 69.64 and 70.32 dB at 4.7, 9.3, 19.4, 38.3, 77.7, 116.1 and 155.8 kHz. The dc
 transfer over +-0.95 FS in 0.05 steps stays within 0.0003 FS of the input over 4096 cycles. SFDR
 at 85 C with small capacitors is not built (`signoff/pending`).
+
+## The model true to the circuit, the first coefficient and the decimator's defaults (2026-12-23)
+
+Runs are `signoff sim signoff/knitpath.toml BENCH --corner C` on 2026-12-23 with integ1 extracted
+and the other blocks schematics, unless named otherwise. "Model" figures come from the
+real-number model with parameters from those block benches.
+
+**The model's block benches hold the real neighbours.** step1 instances two bootstrapped
+switches, the clock generator driven from a 50 ohm clock with 100 ps edges, the summer with the
+comparator on its top nodes, and DAC selects through the comparator's own nand and inverter cells
+from p2d and a bench select line, with the top cell's decoupling and wire loads. It prints the
+integrating phase (`t_phase_ns`, dacp rising to p2 falling, both at vdd/2) and the DAC step
+(`step_v`), which the model reads in place of a typed 23 ns and 0.9 V. stab1 and noise1 hold the
+bootstrapped switch's main device (7 um, 2 fingers) with its gate at the input's dc level plus
+vdd, since a static analysis can't run a clocked switch, and range1 holds it off. comp drives x1
+and x2 through a fitted output impedance per side (1.1 kohm with 0.94 pF for integ1, 1.7 kohm
+with 0.80 pF for integ2, from stab1's and stab2's phi1 copies at tt), because the integrator
+cells can't hold the bench's levels to 10 uV. The loop coefficients take each cap_cmim as
+cap_carea times its area plus 40 aF/um times its perimeter (the kit's cmim model, the corner's
+capacitor section), so c1 = c2 = 8.007 at tt (8.143 from the drawn area alone), 8.019 at the ss
+corners and 7.992 at ff_cold. a1 and a2 stay 0.25 and 0.5, because Cs and Ci are built of the
+same units.
+
+| parameter (tt / ss_hot / ss_cold / ff_cold) | ideal neighbours | real neighbours |
+|---|---|---|
+| kick | 0.180 / 0.136 / 0.094 / 0.200 | 0.205 / 0.152 / 0.104 / 0.229 |
+| slew1, V/us | 85.5 / 47.3 / 38.1 / 101.8 | 101.1 / 54.8 / 41.1 / 120.6 |
+| t_phase, ns | 23 (typed) | 23.12 / 21.97 / 22.43 / 23.79 |
+| sigma_ph1, uV | 124.0 / 130.3 / 104.8 / 114.1 | 124.4 / 130.7 / 104.9 / 114.3 |
+| sigma_ph2, uV | 172.5 / 177.3 / 140.2 / 160.0 | 172.3 / 177.1 / 140.0 / 159.8 |
+| model SNDR, 4 seeds, dB | 69.85 / 69.26 / 69.72 / 69.62 | 69.84 / 69.48 / 69.68 / 70.00 |
+| model SFDR, 4 seeds, dBc | 84.09 / 80.57 / 83.47 / 84.34 | 84.02 / 80.57 / 83.62 / 84.38 |
+
+In phi2 the summer's x1 switches are open, so x1 carries less than the old 200 fF placeholder:
+the kick rose 3 to 7 % and the recovery rate 8 to 19 %. The phase is 1 ns shorter than the typed
+value at ss_hot, where the clock generator's non-overlap and the select gates take their share.
+stab1, noise1 and range1 moved by under 0.3 %. comp's decision times are unchanged and its kick
+figure fell (0.65 to 0.32 mV at tt), because x1 and x2 now follow part of the StrongARM's
+common-mode pull. The SNDR shifts lie inside the 4-seed figure's scatter.
+
+*step1 read x1 inside the phase drivers' edges.* Symptom: the first run of the new step1 at tt
+gave a settling time of 22.9 ns (14.2 before). Cause: the end value was read 0.1 ns before p2
+crossed vdd/2, where the drivers' edges had already moved x1 by 0.4 mV. Fix: x1 is read at the
+bench clock's edges, before any phase edge (14.9 ns). Run: `step1 --corner tt`.
+
+The new step1 also shows a recovery overshoot that the model leaves out: at tt x1 passes its final
+value by 26 mV about 7 ns into the step and is settled 10 ns before the phase ends.
+
+**Sixteen seeds.** The model averages the noise power over seeds 1 to 16 and prints the least
+and greatest single-record SNDR beside the figure. Both columns of each pair below come from the
+same parameter files (`model`, every corner, the Icarus part rerun for the other seed count):
+
+| corner | old equations, 4 seeds | old, 16 seeds | new equations, 4 seeds | new, 16 seeds (single records) |
+|---|---|---|---|---|
+| tt | 69.85 dB, 84.09 dBc | 69.74, 84.69 | 69.40, 84.14 | 69.72, 84.88 (69.03 to 70.43) |
+| ss_hot | 69.26, 80.57 | 69.45, 80.96 | 69.85, 84.06 | 69.69, 84.51 (69.28 to 70.26) |
+| ss_cold | 69.72, 83.47 | 69.85, 84.18 | 70.04, 83.97 | 69.97, 84.87 (69.23 to 70.65) |
+| ff_cold | 69.62, 84.34 | 69.88, 84.81 | 69.85, 84.38 | 70.05, 85.18 (68.98 to 70.53) |
+
+Between the two forms of the equations the 4-seed SNDR moved by -0.44 to +0.59 dB and the
+16-seed SNDR by -0.02 to +0.24 dB. The model bench takes about 5 minutes a corner now, against
+2.5 before.
+
+**OTA1's gain at the settled output.** Symptom: on a tabulated gain of known cubic compression
+(60 dB, halved at 0.4 V) with the quantizer held, the model gave a third harmonic of -61.5 dBc
+where the charge balance gives -70.4 dBc. Cause: the gain was read at the state before the step
+and used as a linear gain, while the error term belongs to the settled output and a small-signal
+table needs the large-signal relation, the virtual ground e(v) = -(integral of dv/A(v) from 0 to
+v). Fix: the charge on the virtual ground is kept from the phi1 hold (output at x1) to the end of
+phi2 (output at x):
+
+    x - e(x)/beta1 = x1 - (1/beta1 - a1) e(x1) + a1 (us - v vref)
+
+with e(v) integrated exactly over the piecewise-linear table and three Newton steps (two already
+agree to 1e-11 V). With a flat table it gives the old output exactly. The test
+(`tests/test_model.py`) now gives -70.52 dBc against -70.42 predicted by a numpy solution of the
+closed-form cubic, within its 0.5 dB. Over 16 seeds the ss_hot SFDR rose from 80.96 to 84.51
+dBc: the old form made its own third harmonic at the corner with the most compressed gain table.
+
+**The agreement figure a cycle.** The swing bench's post prints, beside `swing_err_pct`, the
+largest difference between the model's and the transistors' held x1 over the 256 replayed cycles,
+both phases, against the transistors' peak (`swing_cycle_err_pct`), and that difference's slope
+(`swing_cycle_drift_uv`). The band is 1.0 %: only what the model leaves out accumulates over the
+forced cycles, the swing run has no mismatch, and OTA1 at the locked 50 dB with beta1 0.67 leaves
+at most 0.85 mV static and 0.95 mV of summed leakage at the smallest peak of 0.18 V. A test
+replays a model record: 0 % with its own parameters, 1.89 % with a 40 dB OTA1 and 355 % with a
+slew of 5 V/us (the peak figure 1.89 and 155 %). Gain and settling errors scale with x1 and show in
+the peak figure too, and the per-cycle figure adds the slew limit and any drift.
+On the transistors the row misses at every corner (post of the merged code on copies of the swing
+runs of the same day):
+
+| corner | swing_err_pct | swing_cycle_err_pct | drift a cycle | without the drift |
+|---|---|---|---|---|
+| tt | 2.36 % | 2.92 % | 17.2 uV | 0.83 % |
+| ss_hot | 1.47 | 2.28 | 11.1 | 1.12 |
+| ss_cold | 0.53 | 2.43 | 15.2 | 0.97 |
+| ff_cold | 1.47 | 3.52 | 24.6 | 0.82 |
+
+The transistor integrator drifts 11 to 25 uV a cycle against the model: at tt each phi2 step sits
+0.42 mV above a1 (u - v vref) and each phi1 hold falls 0.44 mV, and its effective a1 is 0.2508 to
+0.2512. Without mismatch the only asymmetry left is the extracted layout's, and the model carries
+no integrator offset. With Ci turned (below) the drift is the same (17.2 uV at tt), so the
+capacitors' bottom plates are not its cause. The row stays in `signoff/pending`. The route is an
+offset a cycle, measured by a block bench on the extracted integ1.
+
+**The loop check holds the first coefficient.** The loop and swing benches printed each run's largest
+x1 step error against a1 (u - v vref) but held nothing to it, so one Ci1 unit lost from the
+schematic and the layout alike (LVS matches) passed every row. The check now counts the steps off
+by more than 5 mV (`x1_misses`, rows `loop_x1_misses` and `swing_x1_misses`). The band covers
+OTA1 at the gain row's 50 dB with beta 0.67 (1.1 mV on the largest step, 1.4 mV of leakage at
+0.3 V) and the top-plate switches' charge (about 1 mV). On the circuit the largest step error was
+1.44 / 2.67 / 2.07 / 1.70 mV in the loop runs (tt / ss_hot / ss_cold / ff_cold) and 1.44 / 0.90 /
+0.87 / 1.81 mV in the swing runs, with no miss (`loop` and `swing`, every corner). The planted
+fault `tests/faults/integ1_ci1_unit_short.patch` leaves one xp-side unit out of the schematic and
+the array, and the configuration rebuilds integ1 under it. On a patched copy LVS matched
+(`signoff run signoff/integ1.toml --only lvs`) and the loop bench at ss_hot gave 34 misses in 64
+cycles with a largest error of 17.1 mV.
+
+**The decimator's benches on its defaults.** Symptom: with a default of WIDTH = 19 or RATIO = 32
+in `rtl/sinc3.sv` the benches passed (0 failures in 3082 words), and a comb delay reset to 1000
+failed one word. Cause: both benches set the parameters themselves, while the flow builds the
+defaults, and the bench skipped words 0 and 1. Fix: the benches instance `sinc3` with its
+defaults and compare every word from the first (words 0 and 1 equal the reference with the bits
+before reset taken as 0), check dout's width and the valid strobe's edges. On scratch copies the
+new bench gives 1542 failures in 3084 words for WIDTH = 19, 6168 for RATIO = 32 and 3 for the comb
+reset to 1000. The reset test, which looks only for unknown bits, passes all three. The planted
+fault `tests/faults/sinc3_width19.patch` is caught by dec_bench. Run: `python3 -m knitpath.dec
+bench` on patched copies.
+
+**The flow built a decimator without its input.** Symptom: after the flow, OpenSTA found no path
+from din, and the final netlist under the bench gave 3081 wrong words of 3084. Cause: Yosys's
+Verilog reader, the stock flow's front end, folds `din ? WIDTH'(1) : -WIDTH'(1)` to the constant
++1, while Icarus reads it right, so the RTL benches passed. The flow figures of the CI run of
+a9fa1ca (38.03 / 39.22 ns setup slack) belong to that module. Fix: -1 is written `WIDTH'(-1)`,
+and the flow script runs the decimator bench on its final netlist and fails on any wrong word.
+din's input delay is 25 to 28 ns, when the SR latch sets dout after the comparator's decision.
+Run: `python3 -m knitpath.flow`: 0 route violations, setup slack 18.80 / 20.69 ns and hold slack
+0.433 / 0.182 ns at slow / fast, 21,902 um2 at 45 % utilization, 0 wrong words of 3084 on the
+final netlist.
+
+**The README's commands on a fresh clone.** `make test` stopped at once with "No module named
+pytest", because only `.ci/run` made the Python environment. The Makefile now makes `build/venv`
+from `requirements.txt` once, runs every Python step in it and puts its bin first on the path, so
+that signoff's posts use it too. Run: `make test` on a fresh clone with `env -i HOME=<empty>
+PATH=/usr/local/bin:/usr/bin:/bin`, 195 tests passed (a004038).
+
+**OTA1's gain against output at five output common modes.** range1 with its output common-mode target made a
+deck parameter (a scratch copy) ran at every corner with the target stepped from 0.45 to 0.65 V
+(`range1 --at vcmo=...`). OTA1's gain in dB at 0, 0.2 and 0.3 V differential output:
+
+| output common mode | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 0.45 V | 69.9 / 66.2 / 57.0 | 65.8 / 60.1 / 51.1 | 68.2 / 48.5 / 31.4 | 72.2 / 69.9 / 60.0 |
+| 0.50 V | 69.5 / 68.6 / 65.3 | 65.1 / 62.1 / 55.8 | 68.1 / 62.9 / 48.1 | 71.9 / 71.5 / 69.4 |
+| 0.55 V | 68.9 / 68.1 / 66.7 | 63.5 / 58.3 / 51.5 | 67.0 / 65.3 / 59.9 | 71.5 / 71.2 / 70.7 |
+| 0.60 V (vcm, as built) | 68.0 / 66.8 / 64.5 | 60.3 / 51.6 / 45.4 | 65.4 / 62.4 / 55.6 | 70.9 / 70.5 / 70.0 |
+| 0.65 V | 66.7 / 64.3 / 59.3 | 54.3 / 45.3 / 39.8 | 63.1 / 55.5 / 47.1 | 70.2 / 69.7 / 69.0 |
+
+At 0.60 V the ss_hot gain falls from 60.3 dB at rest to 51.6 dB at x1's held peak of about 0.2 V,
+1.6 dB above the gain row's 50 dB. The held swing is best served between 0.50 V (at least 62.1 dB
+at 0.2 V) and 0.55 V (at least 58.3 dB at 0.2 V and 51.5 dB at 0.3 V). The move to a reference of
+its own (vcmo) is not made yet: it adds a port to integ1, integ2 and the summer and a pin to
+integ1's layout, and draws every transistor trajectory again.
+
+**Ci turned, not landed.** With cap_cmim's top plate on the virtual ground and the
+output on the bottom plate (in integ1 and integ2, `xci1p0 vgp xp ...`, and in the array,
+`columns = {1: ("vgp", "xp"), 2: ("vgn", "xn"), 4: ("vgn", "xn"), 5: ("vgp", "xp")}` in
+`layout/integ1.py`), integ1 passed its sign-off (DRC clean, LVS match, extracted phase margin
+82.98 deg at worst, 19,665 um2, both Ci1 faults caught once the short-unit patch followed the
+turned lines), and on branch ci-flip at every corner: OTA1 phase margin 82.98 to 89.91 deg and gain
+60.29 to 70.93 dB, beta in phi2 0.676 at tt (0.671 before), start-up 1.23 to 1.27 cycles with every
+final common-mode error within 4.3 mV, no loop miss, largest x1 step error 1.61 / 2.43 / 2.28 /
+1.95 mV, both dc runs at tt with error 0, held swing 0.1972 / 0.1778 / 0.2106 / 0.1979 V with no
+loop-check miss. On that branch's older range1, with the Cs1 bottom plates floating, the
+operating point failed at ss_hot and ss_cold, so the swing post stopped there. range1 with the
+switch's device held off (this landing) converges at both with the turned capacitors. The swing
+replay gave 0.001 / 1.83 / 0.57 / 0.35 % and the per-cycle figure 2.81 / 2.56 / 2.46 / 3.28 %.
+The change was kept out of this landing because it draws every transistor trajectory again, and
+with it the mismatch runs that stop (6 of 24), which a change of the circuit has moved before. It
+goes in with the output common mode's move, which redraws them anyway.
+
+**The 85 C small-capacitor record.** `make hot-small-caps` runs the model bench at ss, 1.08 V,
+85 C with the kit's bcs capacitors (`benches/hot_small_caps.toml`), a pairing the sign-off corners
+never make: SNDR 69.72 dB (single records 69.13 to 70.50), SFDR 84.89 dBc, sigma_ph1 142.9 uV and
+sigma_ph2 192.4 uV against 130.7 and 177.1 at ss_hot (model, 16 seeds, on a1abbed). Before the model changes above
+the same corner gave 69.41 dB and 80.49 dBc (4 seeds).
+
+**The CI run with all of it.** The CI run of a1abbed on a clean clone (2026-12-23) took 6224 s,
+against 5987 s for a9fa1ca. The transistor figures are those of the same circuit: held swing
+peaks 0.1990 / 0.1974 / 0.2104 / 0.1799 V (tt / ss_hot / ss_cold / ff_cold), the same 6 of 24
+mismatch dc runs stop, start-up 1.23 to 1.27 cycles, power 0.660 mW. The model gave SNDR 69.71 /
+69.65 / 69.97 / 69.84 dB and SFDR 84.92 / 84.40 / 84.88 / 85.02 dBc over 16 seeds, the swing
+replay 2.36 / 1.47 / 0.53 / 1.47 % and the per-cycle figure 2.92 / 2.28 / 2.43 / 3.52 %. The swing
+runs now start at once (the locked file lists its rows longest run first) and end at 33 minutes,
+but the dc runs end at 85 minutes and the planted faults, which run after every row, at 104: the
+boost-plate fault's four model runs followed each other at 4.4 minutes each, against about 2.5
+with 4 seeds. Every fault was caught (README). Run: `HOME=<empty> CI=true bash .ci/run` on a
+clean clone, times from the run folders' files.
