@@ -162,5 +162,8 @@ integ1 as drawn:
 
 The three model plots come from `python3 -m knitpath.sweep` (what `make sweep CORNER=tt` runs) on
 the parameter file of the model's tt run in the CI run above, one seed a record (2026-12-23).
-SWEEP_TEXT The swing plot is from the swing run at tt of the CI run above
-(`python3 -m knitpath.plots swing`), and the layout from `make layout-png`.
+SNDR is 69.30 dB in this single record at -3 dBFS (69.22 at -5 dBFS) and falls to 37.3 dB at
+0 dBFS, where the loop overloads. Over tone frequency at -3 dBFS it stays between 68.1 and
+70.6 dB from 4.7 to 155.8 kHz. The dc transfer error stays within 0.0003 FS over +-0.95 FS. The
+swing plot is from the swing run at tt of the CI run above (`python3 -m knitpath.plots swing`),
+and the layout from `make layout-png`.

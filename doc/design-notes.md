@@ -1102,3 +1102,11 @@ but the dc runs end at 85 minutes and the planted faults, which run after every 
 boost-plate fault's four model runs followed each other at 4.4 minutes each, against about 2.5
 with 4 seeds. Every fault was caught (README). Run: `HOME=<empty> CI=true bash .ci/run` on a
 clean clone, times from the run folders' files.
+
+**Longer model records at tt, with the model of this landing.** `python3 -m knitpath.sweep` on
+the tt parameter file of the CI run of a1abbed, one seed a record (2026-12-23): SNDR against level
+at 19.38 kHz rises about 5 dB a step from -12.0 dB at -90 dBFS to 66.1 at -10, 69.2 at -5 and
+69.3 at -3 dBFS, and falls to 37.3 dB at 0 dBFS. At -3 dBFS against tone frequency: 69.86, 69.22,
+69.30, 68.10, 69.80, 70.55 and 70.05 dB at 4.7, 9.3, 19.4, 38.3, 77.7, 116.1 and 155.8 kHz. The dc
+transfer stays within 0.0003 FS of the input over +-0.95 FS. The datasheet's model plots are from
+this run.
