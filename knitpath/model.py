@@ -220,16 +220,6 @@ def cap_model(header_text: str) -> CapModel:
     return CapModel(number(area.group(1), section), number(terms["CJSW"], models[-1]))
 
 
-def corner_header(netlist: Path) -> Path:
-    """The corner header that goes with a run's netlist: the model bench's header.spice beside it,
-    or the deck (run.sp) that a swing run's cells came with."""
-    for name in ("header.spice", "run.sp"):
-        path = netlist.parent / name
-        if path.is_file():
-            return path
-    raise ModelError(f"no header.spice or run.sp beside {netlist}")
-
-
 def cap_values(netlist_text: str, cap: CapModel) -> dict[str, dict[frozenset, float]]:
     """Per subcircuit, the summed cap_cmim capacitance (F) between each pair of nets."""
     caps: dict[str, dict[frozenset, float]] = {}
@@ -265,8 +255,10 @@ def ratio(caps, cell: str, num: tuple[str, str], den: tuple[str, str]) -> float:
     return top / bottom
 
 
-def loop_coefficients(netlist: Path, header: Path | None = None) -> dict[str, float]:
-    cap = cap_model((header or corner_header(netlist)).read_text())
+def loop_coefficients(netlist: Path, header: Path) -> dict[str, float]:
+    if not header.is_file():
+        raise ModelError(f"{header} is missing")
+    cap = cap_model(header.read_text())
     caps = cap_values(netlist.read_text(), cap)
     return {
         "a1": ratio(caps, "integ1", ("tp", "csp"), ("xp", "vgp")),
@@ -418,7 +410,7 @@ def run_benches(benches, env: Env) -> dict[str, dict[str, float]]:
 
 def bench_model(env: Env) -> list[tuple[str, float]]:
     block = run_benches(BLOCK_BENCHES, env)
-    p = parameters(block, loop_coefficients(env.netlist))
+    p = parameters(block, loop_coefficients(env.netlist, env.header))
     write_parameters(env.work / "parameters.txt", p)
     exe = compile_model(env.work)
 
@@ -546,7 +538,8 @@ def swing_post(folder: Path) -> list[tuple[str, float]]:
     tr_peak = need(figures(proc.stdout), "swing post", "x1_peak_v")
 
     env = run_env(folder)
-    p = parameters(run_benches(REPLAY_BENCHES, env), loop_coefficients(env.netlist), noise=False)
+    p = parameters(run_benches(REPLAY_BENCHES, env), loop_coefficients(env.netlist, env.header),
+                   noise=False)
     write_parameters(env.work / "parameters.txt", p)
     exe = compile_model(env.work)
 

@@ -81,26 +81,24 @@ def test_cap_model_fails_without_its_corner(tmp_path):
         m.cap_model(header.read_text())
 
 
-def test_loop_coefficients_find_the_header_beside_the_netlist(tmp_path):
-    kit_files(tmp_path)
+def test_loop_coefficients_at_the_corner_of_the_header(tmp_path):
+    header = kit_files(tmp_path)
     netlist = tmp_path / "cells.spice"
     netlist.write_text(
         ".subckt integ1 a\nx1 tp csp cap_cmim w=10u l=10u\nx2 xp vgp cap_cmim w=20u l=20u\n.ends\n"
         ".subckt integ2 a\nx1 tp bp cap_cmim w=10u l=10u\nx2 xp vgp cap_cmim w=10u l=20u\n.ends\n"
         ".subckt summer a\nx1 cmp bffp cap_cmim w=5u l=5u\nx2 cmp b1p cap_cmim w=10u l=20u\n"
         "x3 cmp b2p cap_cmim w=10u l=20u\n.ends\n")
-    k = m.loop_coefficients(netlist)
+    k = m.loop_coefficients(netlist, header)
     assert k["a1"] == pytest.approx(151.6 / 603.2) and k["a2"] == pytest.approx(151.6 / 302.4)
     assert k["c1"] == pytest.approx(302.4 / 38.3) and k["c2"] == k["c1"]
 
-    # a swing run's deck carries the corner's lines before its cells
-    header = tmp_path / "header.spice"
+    # a swing run's deck carries the corner's lines before its cells, which run_env keeps
     (tmp_path / "run.sp").write_text(header.read_text() + ".include cells.spice\n")
     header.unlink()
-    assert m.loop_coefficients(netlist) == k
-    (tmp_path / "run.sp").unlink()
+    assert m.loop_coefficients(netlist, m.run_env(tmp_path).header) == k
     with pytest.raises(m.ModelError):
-        m.loop_coefficients(netlist)
+        m.loop_coefficients(netlist, header)
 
 
 def test_figures_skip_words_and_garbage():
