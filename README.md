@@ -187,6 +187,11 @@ that ngspice, signoff, KLayout, Magic, Netgen, Icarus, Yosys and OpenROAD are on
 then the modulator), and prints `signoff/pending`. In the run above it took 6224 s (104 minutes)
 on this machine's 8 cores, against the aim of 80 minutes (`signoff/pending`). The CI run of
 a9fa1ca took 5987 s, with the swing runs behind the dc runs, 4 model seeds and four faults.
+The commits after a1abbed change documents, plots and `signoff/pending`, and the model runner now
+passes each run's corner header to the coefficients' reading instead of looking for it beside the
+netlist. The tt model bench and the tt swing replay gave the same figures after that change
+(69.708 dB and 84.916 dBc, 2.35956 and 2.9188 %, 2026-12-23), and pytest passed; `.ci/run` was
+not run again.
 
 signoff starts the runs in one pool of eight workers in the order of the rows that need them, and
 the locked file lists its rows longest run first, so the swing runs start at once. The times
