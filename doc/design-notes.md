@@ -1102,6 +1102,9 @@ but the dc runs end at 85 minutes and the planted faults, which run after every 
 boost-plate fault's four model runs followed each other at 4.4 minutes each, against about 2.5
 with 4 seeds. Every fault was caught (README). Run: `HOME=<empty> CI=true bash .ci/run` on a
 clean clone, times from the run folders' files.
+On a scratch copy with the model's pool at eight in place of three, the tt model bench took 3.6
+minutes against 5.4 on an idle machine, with the same figures (`signoff sim signoff/knitpath.toml
+model --corner tt`, 2026-12-23). That change is not made here: it goes in with the next CI run.
 
 **Longer model records at tt, with the model of this landing.** `python3 -m knitpath.sweep` on
 the tt parameter file of the CI run of a1abbed, one seed a record (2026-12-23): SNDR against level
