@@ -191,3 +191,9 @@ checks named extracted ran while integ1's layout key stood in the modulator conf
      - the lock lists its rows longest run first
      - the README's table of run start and end times
      - the lock copied; the swing runs start at once and end at 33 minutes, CI 6224 s, the dc runs ending at 85 minutes and the faults at 104 (CI run of a1abbed). Done as planned, but CI stays above 80 minutes. **Open** as ``ci:wall_time`` in ``signoff/pending``
+   * - DR30
+     - the start-up figure stated without its reset hold
+     - documents
+     - the hold stated beside the figure
+     - datasheet and README
+     - 1.27 cycles settle under rst, held until phi2 of the ninth clock. **Closed**

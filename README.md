@@ -84,7 +84,7 @@ vss by sfdr (8.1 to 21.9 dBc), the comb delay of two (3083 words) and the decima
 | second OTA, differential loop phase margin with its integrator load | at least 55 | 78.388 | deg | ff_cold | 78.388 | 81.487 | met on the schematic |
 | second OTA, DC gain with its integrator load | at least 50 | 66.657 | dB | ss_hot | 66.657 | 73.214 | met on the schematic |
 | second OTA, common-mode (switched-capacitor CMFB) loop phase margin | at least 55 | 73.409 | deg | ff_cold | 73.409 | 74.959 | met on the schematic |
-| clock cycles from the supply reaching 90% until the modulator is settled, within the 32 discarded cycles | at most 32 | 1.2702 | cycles | ss_hot | 1.2285 | 1.2702 | met, integ1 extracted |
+| clock cycles from the supply reaching 90% until the modulator is settled, within the 32 discarded cycles | at most 32 | 1.2702 | cycles | ss_hot | 1.2285 | 1.2702 | met, integ1 extracted, rst held until phi2 of the ninth clock after the supply ramp (the common modes settle under reset) |
 | total power from the supply, bias current included, modulator running | at most 1.6 | 0.66007 | mW | tt | 0.66007 | 0.66007 | met, integ1 extracted |
 | model SNDR at -3 dBFS, thermal part estimated from .noise | at least 70 | 69.650 | dB | ss_hot | 69.650 | 69.969 | **missed**, model, 16 seeds, parameters from benches with integ1 extracted |
 | model SFDR at -3 dBFS | at least 78 | 84.398 | dBc | ss_hot | 84.398 | 85.018 | met, model |
@@ -108,12 +108,12 @@ vss by sfdr (8.1 to 21.9 dBc), the comb delay of two (3083 words) and the decima
 | swing bench: model replaying the run's input and bits, largest per-cycle difference of the held x1 against the transistors' peak | at most 1 | 3.5173 | % | ff_cold | 2.2828 | 3.5173 | **missed**, model against the extracted run |
 | bootstrapped switch: largest abs(Vgs) or abs(Vgd) of any device over 0.35-0.85 V, against vdd | at most 1 | 1.0668 | x vdd | ss_cold | 1.0361 | 1.0668 | **missed on the schematic** |
 
-Margins: the held swing 0.090 V under 0.3 V (0.210 V at ss_cold), the worst phase margins 18 to 31 deg
-above 55, the DC gains 10.3 and 16.7 dB above 50, start-up 1.23 to 1.27 cycles of 32, power
-0.66 mW of 1.6, SFDR 6.4 dBc above 78 at ss_hot, the agreement 7.6 % under 10. The model's SNDR
-misses 70 by 0.03 to 0.35 dB. The decimator's flow closes 20 MHz with 18.8 ns of setup slack
-(the path from din, which arrives 28 ns into the cycle) and 0.18 ns of hold slack at the fast
-corner.
+Margins: the held swing 0.090 V under 0.3 V (0.210 V at ss_cold), the worst phase margins 18 to 31
+deg above 55, the DC gains 10.3 and 16.7 dB above 50, start-up 1.23 to 1.27 cycles of 32 with rst
+held until phi2 of the ninth clock (the common modes settle under reset), power 0.66 mW of 1.6, SFDR
+6.4 dBc above 78 at ss_hot, the agreement 7.6 % under 10. The model's SNDR misses 70 by 0.03 to 0.35
+dB. The decimator's flow closes 20 MHz with 18.8 ns of setup slack (the path from din, which arrives
+28 ns into the cycle) and 0.18 ns of hold slack at the fast corner.
 
 ![x1 over the swing window at tt](doc/plots/swing_tt.png)
 

@@ -50,9 +50,14 @@ summer's bottom plates on u, x1 and x2. At the end of phi1 the comparator decide
 and the DAC latch. In phi2 Cs1's bottom plate moves to vrefp or vrefn by the decision, so integ1
 integrates 0.25 (u - v), and integ2 integrates 0.5 x1.
 
-After power-up, rst is held high while the supply ramps and released at a clock edge. The
-modulator is settled within 32 cycles after the supply reaches 90 % (the start-up row), so the
-first 32 output bits are discarded by every measurement here.
+After power-up, rst is held high while the supply ramps and until phi2 of the ninth clock after
+the ramp. Every bench here ramps the supply from 0 over 100 ns and releases rst there, about 10
+cycles after the supply reaches 90 %. While rst is high the reset switches tie the integrators'
+outputs to vcm and their virtual grounds to vcmi, and the comparator's clock is held low, so the
+modulator makes no decision while the references and common modes settle. The start-up row assumes
+this reset: it counts from the supply at 90 %, the cycles under reset included, so its
+figure is the settling under reset, not that of the running modulator. Every measurement here
+discards the first 32 output bits after the release.
 
 ## Decimator
 
@@ -95,7 +100,7 @@ corner through the same netlists, with each block among its real neighbours.
 | OTA1 DC gain with its load | at least 50 dB | 60.3 dB | ss_hot | extracted | 10.3 dB |
 | OTA2 phase margin, differential / common mode | at least 55 deg | 78.4 / 73.4 deg | ff_cold | schematic | 18.4 deg |
 | OTA2 DC gain with its load | at least 50 dB | 66.7 dB | ss_hot | schematic | 16.7 dB |
-| start-up to settled common modes | at most 32 cycles | 1.27 cycles | ss_hot | extracted | 30.7 cycles |
+| start-up to settled common modes, rst held until phi2 of the ninth clock after the supply ramp | at most 32 cycles | 1.27 cycles (the common modes settle under reset) | ss_hot | extracted | 30.7 cycles |
 | power, bias included | at most 1.6 mW | 0.660 mW | tt | extracted | 0.94 mW |
 | SNDR at -3 dBFS, 19.38 kHz, 16 seeds | at least 70 dB | 69.65 dB (tt 69.71, ss_cold 69.97, ff_cold 69.84) | ss_hot | model | **-0.35 dB, not met** |
 | SFDR at -3 dBFS | at least 78 dBc | 84.40 dBc (tt 84.92, ss_cold 84.88, ff_cold 85.02) | ss_hot | model | 6.40 dBc |
